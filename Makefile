@@ -1,0 +1,48 @@
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+KITS := sky130 sg13g2
+SOURCES := $(shell find checkercell -name '*.py') pyproject.toml
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all netlists test pytest signoff characterise clean
+
+all: $(KITS:%=build/%/.built)
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build/%/.built: $(VENV)/.installed $(SOURCES)
+	rm -rf build/$*/netlist build/$*/gds
+	$(PY) -m checkercell.build $* build/$*
+	touch $@
+
+netlists: $(VENV)/.installed
+	for kit in $(KITS); do $(PY) -m checkercell.build $$kit build/$$kit --netlist-only || exit 1; done
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: all
+	$(PY) -m pytest -q
+
+# The two kits are signed off at once, each in its own run folder.
+signoff: all
+	@mkdir -p build/logs
+	@status=0; \
+	for kit in $(KITS); do \
+	  signoff run signoff/trimdac8_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1 & \
+	done; \
+	for kit in $(KITS); do wait -n || status=1; done; \
+	for kit in $(KITS); do echo "== signoff trimdac8_$$kit"; cat build/logs/signoff_$$kit.txt; done; \
+	exit $$status
+
+# SIZING STUDY, OUTSIDE CI
+characterise: all
+	$(PY) -m checkercell.characterise
+
+clean:
+	rm -rf build

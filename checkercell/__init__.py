@@ -1,0 +1,1 @@
+"""Generators for low-power current-steering DACs."""

@@ -1,0 +1,56 @@
+from checkercell.sizing import Device
+
+NAME = "sg13g2"
+SIGNOFF_KIT = "ihp-sg13g2"
+PDK_DIR = "ihp-sg13g2"
+VDD = 1.2
+MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOSlv.lib"
+MODEL_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+MISMATCH_SECTIONS = {"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"}
+SPICE_INIT = []
+SPICE_OPTIONS = []
+NETLIST_UNIT = 1e-6         # device sizes are written in metres
+
+# DEVICES
+PMOS = "sg13_lv_pmos"
+NMOS = "sg13_lv_nmos"
+MIN_WIDTH = 0.15
+MIN_LENGTH = 0.13
+MAX_SEGMENT_LENGTH = None
+MIN_SOURCE_WIDTH = 0.3      # width error of 4 nm alone is 1.3 percent here
+
+# SIZING
+UNARY_SOURCE = Device(width=1.0, length=20.0, count=1)
+CASCODE = Device(width=1.0, length=1.0)
+SWITCH = Device(width=0.3, length=0.13)
+
+# MISMATCH MODEL
+A_VT_MV_UM = 2.2            # sg13g2_lv_pmos_delvto_mm
+A_BETA_PCT_UM = 0.33        # sg13g2_lv_pmos_factuo_mm
+WIDTH_SIGMA_UM = 0.004      # sg13g2_lv_pmos_dw_mm, on every device
+LENGTH_SIGMA_UM = 0.002     # sg13g2_lv_pmos_dl_mm
+
+# PCELLS
+PCELL_LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+# LAYERS
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "nsd": (7, 0),
+    "metal1": (8, 0),
+    "metal1_pin": (8, 2),
+    "metal1_label": (8, 25),
+    "metal2": (10, 0),
+    "metal2_pin": (10, 2),
+    "metal2_label": (10, 25),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "nwell": (31, 0),
+    "boundary": (189, 0),
+}
+
+# RULES
+RULES = {}
