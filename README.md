@@ -1,0 +1,35 @@
+# checkercell
+
+checkercell generates low-power current-steering DACs for two open PDKs from one source tree: SKY130 with its 1.8 V devices and IHP SG13G2 with its 1.2 V low-voltage CMOS. The first product is `trimdac8`, an 8-bit trim DAC split 5:3 (31 unary cells of 8 LSB plus binary cells of 1, 2 and 4 LSB) with a 10 nA LSB.
+
+A generator takes the kit, the bit count with its unary:binary split, the unit current and a switching sequence name. Netlists are written by Hdl21 generators (`sky130-hdl21`, `ihp-hdl21`) and exported to SPICE. Layouts are drawn in `klayout.db`: SKY130 devices by our own primitives, SG13G2 devices from the kit's `SG13_dev` PCells.
+
+## Setting up a machine
+
+Two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv` (Python 3.11 with pinned `hdl21`, `sky130-hdl21`, `ihp-hdl21`, `klayout`, `jinja2`, `numpy`, `pytest`) and builds the SPICE netlist and GDS of every cell for both kits into `build/sky130/` and `build/sg13g2/` |
+| `make test` | runs pytest, then `signoff run` on `signoff/trimdac8_sky130.toml` and `signoff/trimdac8_sg13g2.toml`, the two kits in parallel with one run folder each (`build/signoff/<name>/`) |
+
+`make characterise` runs the sizing study of the unit source (see `doc/unit_source.md`). It takes longer and is not part of CI. `.ci/run` installs the system packages it uses, checks that the machine's tools are present, calls `make test` and prints `signoff/pending` and `tests/misses.md`.
+
+## Tools the project needs
+
+These come with the machine and are not installed by the project: `signoff`, ngspice, Magic, Netgen, KLayout, Python 3.11, and the kits `sky130A` and `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
+
+`signoff` is the project's sign-off. It runs the kits' DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the locked corners and holds every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The limits files and `signoff/pending` are copies of the project's locked specification and are never loosened.
+
+## Source tree
+
+| Path | Contents |
+|---|---|
+| `checkercell/` | the package: `config.py` (inputs), `sizing.py`, `kits/`, `netlist/` (Hdl21 generators), `layout/` (klayout.db cells), `build.py` |
+| `benches/` | ngspice decks |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `views/<kit>/` | committed small views |
+| `doc/` | design notes and the design review |
+| `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` fault patches |
+
+GDS, waveforms and extraction output are built by make and never committed.
