@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -6,7 +7,7 @@ SOURCES := $(shell find checkercell -name '*.py') pyproject.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test pytest signoff characterise clean
+.PHONY: all netlists views test pytest signoff characterise clean
 
 all: $(KITS:%=build/%/.built)
 
@@ -23,6 +24,10 @@ build/%/.built: $(VENV)/.installed $(SOURCES)
 netlists: $(VENV)/.installed
 	for kit in $(KITS); do $(PY) -m checkercell.build $$kit build/$$kit --netlist-only || exit 1; done
 
+# Committed views are refreshed only on request, so that signoff's rebuilt check compares them with a fresh build.
+views: all
+	for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/netlist/*.spice views/$$kit/; done
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
@@ -32,11 +37,11 @@ pytest: all
 # The two kits are signed off at once, each in its own run folder.
 signoff: all
 	@mkdir -p build/logs
-	@status=0; \
+	@status=0; pids=""; \
 	for kit in $(KITS); do \
-	  signoff run signoff/trimdac8_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1 & \
+	  signoff run signoff/trimdac8_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	for kit in $(KITS); do wait -n || status=1; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for kit in $(KITS); do echo "== signoff trimdac8_$$kit"; cat build/logs/signoff_$$kit.txt; done; \
 	exit $$status
 

@@ -60,3 +60,33 @@ First review
      - low
      - The budget gives the expected area (about 28,000 um2 on SKY130, 10,000 um2 on SG13G2). The stretch row stays and prints unmet until the slot shrinks.
      - the ``area`` stretch row, printed by signoff (issue 5)
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases. Each was checked with the shortest run that shows it, and each held. None of the parts they concern is built yet, so the rule is written here and into the reason of the pending row of the part, and the case comes in with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Power is judged at the three locked corners only, and the plan's power budget was taken at ff and -40 C. At ff, 125 C and 1.98 V a minimum-length SKY130 inverter leaks 7.8 nA against 3 pA at -40 C (``benches/studies/inverter_leakage.sp``). About 215 inverter equivalents of latch, buffer and decoder would then add about 1.7 uA, 3.3 uW, and the block would reach about 11.8 uW against 10 uW. On SG13G2 the same inverter leaks 2.5 nA at ff, 125 C and 1.32 V, about 0.7 uW in all, inside its budget.
+     - high
+     - The power bench also runs at ff, 125 C and the highest VDD on both kits, as a binding row of our own configuration. SKY130 digital devices are drawn at L 0.25 um (0.21 nA an inverter in the same run) unless that row passes with shorter ones.
+     - not built yet: the power bench and its row (issue 6), the digital cells (issues 3 and 4); the pending row of ``spec:power`` names the case
+   * - 2
+     - The binary cells have their own buffer sizing, but the crossing row binds only ``current_cell``. A 1-LSB driver that breaks before it makes at ``slow_hot`` would only be printed, and no other binding row sees it, since settling steps between codes 64 and 192 move unary cells only.
+     - medium
+     - The crossing bench also runs on ``lsb_cell``, each of its 1-, 2- and 4-LSB cells with its own source weight, and a binding row holds the worst of them to the same margin at every corner.
+     - not built yet: ``lsb_cell`` and its crossing row (issue 3); the pending row of ``spec:crossing_margin`` names the case
+   * - 3
+     - The 40 mismatch samples bind only at ``tt``. At the same current the transconductance of the SKY130 unary source is 19% higher at ff and -40 C than at tt (ngspice operating points), so the same threshold mismatch gives about 19% more current error there, and a sample at 0.45 LSB of DNL at ``tt`` can exceed 0.5 LSB at ``fast_cold`` unseen.
+     - medium
+     - The 40-sample study at ``slow_hot`` and ``fast_cold`` is held to the same DNL and INL limits, run on the block that is released, and is a release condition listed in pending until it passes.
+     - not built yet: the linearity bench (issue 5); the pending rows ``study_mc_extremes`` name the case

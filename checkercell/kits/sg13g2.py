@@ -30,6 +30,12 @@ A_BETA_PCT_UM = 0.33        # sg13g2_lv_pmos_factuo_mm
 WIDTH_SIGMA_UM = 0.004      # sg13g2_lv_pmos_dw_mm, on every device
 LENGTH_SIGMA_UM = 0.002     # sg13g2_lv_pmos_dl_mm
 
+# CHARACTERISATION
+SPICE_STARTUP = "libs.tech/ngspice/.spiceinit"  # loads the PSP OSDI models, needs PDK set
+PMOS_INSTANCE = "nsg13_lv_pmos"                 # PSP device inside the kit's pmos subcircuit
+VDSAT_QUERY = "vdss"
+CASCODE_BIAS = Device(width=0.5, length=25.0, count=1)   # diode on 80 nA for VBC
+
 # PCELLS
 PCELL_LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -49,8 +55,26 @@ LAYERS = {
     "psd": (14, 0),
     "via1": (19, 0),
     "nwell": (31, 0),
+    "nbulay": (32, 0),
     "boundary": (189, 0),
 }
 
 # RULES
-RULES = {}
+RULES = {
+    "grid": 0.005,          # manufacturing grid
+    "Act.b": 0.21,
+    "Cnt.a": 0.16,
+    "Cnt.d": 0.07,
+    "Cnt.e": 0.14,
+    "Gat.b": 0.18,
+    "Gat.d": 0.07,
+    "M1.b": 0.18,
+    "M1.c1": 0.05,
+    "M1.d": 0.09,           # um2
+    "NW.f": 0.24,
+    "pSD.b": 0.31,
+    "pSD.d1": 0.03,
+    "NBL.a": 1.0,
+    "NBL.f": 0.5,
+    "LU.a": 20.0,
+}

@@ -30,6 +30,12 @@ A_BETA_PCT_UM = 0.0
 WIDTH_SIGMA_UM = 0.0
 LENGTH_SIGMA_UM = 0.0
 
+# CHARACTERISATION
+SPICE_STARTUP = "libs.tech/ngspice/spinit"      # copied into each run folder as .spiceinit
+PMOS_INSTANCE = "msky130_fd_pr__pfet_01v8"      # BSIM4 device inside the kit's pfet subcircuit
+VDSAT_QUERY = "vdsat"
+CASCODE_BIAS = Device(width=0.5, length=12.0, count=2)   # diode on 80 nA for VBC
+
 # LAYERS
 LAYERS = {
     "nwell": (64, 20),
@@ -55,4 +61,38 @@ LAYERS = {
 }
 
 # RULES
-RULES = {}
+# In um, from libs.tech/klayout/drc/sky130A_mr.drc and libs.tech/magic/sky130A.tech, named after the rule.
+RULES = {
+    "grid": 0.005,                      # x.1b
+    "nwell.pdiff_enclosure": 0.18,      # diff/tap.8
+    "nwell.ntap_enclosure": 0.18,       # diff/tap.10
+    "nwell.ptap_space": 0.13,           # diff/tap.11
+    "difftap.space": 0.27,              # difftap.3
+    "diff.gate_extension": 0.25,        # poly.7
+    "poly.space": 0.21,                 # poly.2
+    "poly.diff_space": 0.075,           # poly.4
+    "poly.endcap": 0.13,                # poly.8
+    "licon.size": 0.17,                 # licon.1
+    "licon.space": 0.17,                # licon.2
+    "licon.diff_enclosure": 0.04,       # licon.5a
+    "licon.diff_enclosure_end": 0.06,   # licon.5c
+    "licon.tap_enclosure_end": 0.12,    # licon.7
+    "licon.poly_enclosure": 0.05,       # licon.8
+    "licon.poly_enclosure_end": 0.08,   # licon.8a
+    "licon.gate_space": 0.055,          # licon.11
+    "licon.poly_diff_space": 0.19,      # licon.14
+    "licon.poly_pdiff_space": 0.235,    # licon.9 + psdm.5a
+    "licon.npc_space": 0.09,            # licon.4
+    "npc.licon_enclosure": 0.1,         # NPC grown around poly contacts by Magic
+    "implant.enclosure": 0.125,         # nsd.5a, psd.5a, grown around active by Magic
+    "implant.space": 0.38,              # nsdm.1, psdm.1
+    "li.space": 0.17,                   # li.3
+    "li.licon_enclosure_end": 0.08,     # li.5
+    "li.area": 0.0561,                  # li.6
+    "mcon.size": 0.17,                  # ct.1
+    "mcon.space": 0.19,                 # ct.2
+    "met1.space": 0.14,                 # m1.2
+    "met1.mcon_enclosure": 0.03,        # m1.4
+    "met1.mcon_enclosure_end": 0.06,    # m1.5
+    "met1.area": 0.083,                 # m1.6
+}
