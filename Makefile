@@ -39,10 +39,13 @@ signoff: all
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for kit in $(KITS); do \
-	  signoff run signoff/trimdac8_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1 & pids="$$pids $$!"; \
+	  ( start=$$(date +%s); signoff run signoff/trimdac8_$$kit.toml > build/logs/signoff_$$kit.txt 2>&1; code=$$?; \
+	    echo $$(( $$(date +%s) - start )) > build/logs/signoff_$$kit.seconds; exit $$code ) & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for kit in $(KITS); do echo "== signoff trimdac8_$$kit"; cat build/logs/signoff_$$kit.txt; done; \
+	for kit in $(KITS); do \
+	  echo "== signoff trimdac8_$$kit, wall time $$(cat build/logs/signoff_$$kit.seconds) s"; cat build/logs/signoff_$$kit.txt; \
+	done; \
 	exit $$status
 
 # SIZING STUDY, OUTSIDE CI
