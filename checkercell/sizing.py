@@ -22,21 +22,15 @@ class SourceGeometry:
 
 
 def source_geometry(kit, weight: int) -> SourceGeometry:
-    """Cascoded source of one cell, scaled from the kit's unary source.
+    """Cascoded source of one cell, built from the unary source's own segment.
 
-    The binary sources keep the unary segment length and overdrive. Each runs at half the
-    unary width and takes 8 / weight / 2 times the unary segment count, so W/L stays
-    proportional to the weight with one width for all three binary cells.
+    Every weight keeps the unary width, segment length and cascode, and repeats the segment
+    8 / weight times as often as the unary source does. A narrower binary source would need
+    a width trim that does not hold over corners, since both kits show a strong narrow-width
+    effect (the sizing note gives the figures).
     """
     if weight not in WEIGHTS:
         raise ValueError(f"weight {weight} is not one of {WEIGHTS}")
     unary = kit.UNARY_SOURCE
-    if weight == 8:
-        return SourceGeometry(8, unary, kit.CASCODE)
-
-    width = unary.width / 2
-    count = unary.count * 4 // weight
-    if width < kit.MIN_SOURCE_WIDTH:
-        raise ValueError(f"{kit.NAME}: binary source width {width} um is under {kit.MIN_SOURCE_WIDTH} um")
-    cascode = Device(width, kit.CASCODE.length, kit.CASCODE.count)
-    return SourceGeometry(weight, Device(width, unary.length, count), cascode)
+    segment = Device(unary.width, unary.length, unary.count * 8 // weight)
+    return SourceGeometry(weight, segment, kit.CASCODE)

@@ -21,7 +21,7 @@ MIN_SOURCE_WIDTH = 0.3      # width error of 4 nm alone is 1.3 percent here
 
 # SIZING
 UNARY_SOURCE = Device(width=1.0, length=20.0, count=1)
-CASCODE = Device(width=1.0, length=1.0)
+CASCODE = Device(width=0.5, length=1.0)
 SWITCH = Device(width=0.3, length=0.13)
 
 # MISMATCH MODEL
@@ -34,7 +34,7 @@ LENGTH_SIGMA_UM = 0.002     # sg13g2_lv_pmos_dl_mm
 SPICE_STARTUP = "libs.tech/ngspice/.spiceinit"  # loads the PSP OSDI models, needs PDK set
 PMOS_INSTANCE = "nsg13_lv_pmos"                 # PSP device inside the kit's pmos subcircuit
 VDSAT_QUERY = "vdss"
-CASCODE_BIAS = Device(width=0.5, length=25.0, count=1)   # diode on 80 nA for VBC
+CASCODE_BIAS = Device(width=0.5, length=30.0, count=1)   # diode on 80 nA for VBC
 
 # PCELLS
 PCELL_LIBRARY = "SG13_dev"

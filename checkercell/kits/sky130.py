@@ -20,7 +20,7 @@ MAX_SEGMENT_LENGTH = 20.0   # combined models bin pfet_01v8 up to L = 20 um
 MIN_SOURCE_WIDTH = MIN_WIDTH
 
 # SIZING
-UNARY_SOURCE = Device(width=1.0, length=12.0, count=2)
+UNARY_SOURCE = Device(width=1.0, length=16.0, count=2)
 CASCODE = Device(width=1.0, length=1.0)
 SWITCH = Device(width=0.42, length=0.15)
 
@@ -34,7 +34,7 @@ LENGTH_SIGMA_UM = 0.0
 SPICE_STARTUP = "libs.tech/ngspice/spinit"      # copied into each run folder as .spiceinit
 PMOS_INSTANCE = "msky130_fd_pr__pfet_01v8"      # BSIM4 device inside the kit's pfet subcircuit
 VDSAT_QUERY = "vdsat"
-CASCODE_BIAS = Device(width=0.5, length=12.0, count=2)   # diode on 80 nA for VBC
+CASCODE_BIAS = Device(width=0.5, length=16.0, count=2)   # diode on 80 nA for VBC
 
 # LAYERS
 LAYERS = {
