@@ -49,7 +49,7 @@ signoff: all
 	exit $$status
 
 # SIZING STUDY, OUTSIDE CI
-characterise: all
+characterise: $(VENV)/.installed
 	$(PY) -m checkercell.characterise
 
 clean:

@@ -18,7 +18,7 @@ First review
    * - 1
      - The SKY130 netlist would hold about 2,500 devices if each 8-LSB source were eight 1-LSB units with five-segment stacks. ngspice then takes about 74 s to reach one operating point, so 123 linearity runs a kit take hours.
      - high
-     - The unary source is one series stack and one cascode: three devices on SKY130 (W 1.0 um, two segments of L 12 um, cascode W 1.0 um by L 1.0 um). The simulated SKY130 netlist holds at most 800 devices, and the 40-sample Monte Carlo at the extreme corners is a study outside CI.
+     - The unary source is one series stack and one cascode: three devices on SKY130 (W 1.0 um, two segments of L 16 um, cascode W 1.0 um by L 1.0 um). The simulated SKY130 netlist holds at most 800 devices, and the 40-sample Monte Carlo at the extreme corners is a study outside CI. The binary sources repeat the unary segment at the unary width, which takes 31 devices for the three of them on SKY130 against 13 in the plan's count, because a narrower source did not hold its ratio over the corners (see the unit source note).
      - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the whole-block count with ``trimdac8`` (issue 5)
    * - 2
      - A 5% gradient along the 8-slot rows lets the ``raster`` sequence through the sequence check (INL peaks at -0.43 LSB), while along the columns it reaches -2.0 LSB.
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification gave three more cases. Each was checked with the shortest run that shows it, and each held. None of the parts they concern is built yet, so the rule is written here and into the reason of the pending row of the part, and the case comes in with that part.
+A second reading of the plan and the specification gave three more cases, and each held. Cases 1 and 3 were checked with the shortest runs that show them. Case 2 was checked by reading the plan only, because ``lsb_cell`` is not built yet. The parts that would carry each case are not built yet, so the rule is written here and into the reason of the part's pending row, and the case comes in with that part.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ A second reading of the plan and the specification gave three more cases. Each w
      - Fix
      - Covered by
    * - 1
-     - Power is judged at the three locked corners only, and the plan's power budget was taken at ff and -40 C. At ff, 125 C and 1.98 V a minimum-length SKY130 inverter leaks 7.8 nA against 3 pA at -40 C (``benches/studies/inverter_leakage.sp``). About 215 inverter equivalents of latch, buffer and decoder would then add about 1.7 uA, 3.3 uW, and the block would reach about 11.8 uW against 10 uW. On SG13G2 the same inverter leaks 2.5 nA at ff, 125 C and 1.32 V, about 0.7 uW in all, inside its budget.
+     - Power is judged at the three locked corners only, and the plan's power budget was taken at ff and -40 C. At ff, 125 C and 1.98 V a minimum-length SKY130 inverter leaks 7.8 nA against 3 pA at -40 C (the leakage study of ``make characterise``, ``doc/characterisation/inverter_leakage_sky130.json``). About 215 inverter equivalents of latch, buffer and decoder would then add about 1.7 uA, 3.3 uW, and the block would reach about 11.8 uW against 10 uW. On SG13G2 the same inverter leaks 2.5 nA at ff, 125 C and 1.32 V, about 0.7 uW in all, inside its budget.
      - high
      - The power bench also runs at ff, 125 C and the highest VDD on both kits, as a binding row of our own configuration. SKY130 digital devices are drawn at L 0.25 um (0.21 nA an inverter in the same run) unless that row passes with shorter ones.
      - not built yet: the power bench and its row (issue 6), the digital cells (issues 3 and 4); the pending row of ``spec:power`` names the case
@@ -86,7 +86,7 @@ A second reading of the plan and the specification gave three more cases. Each w
      - The crossing bench also runs on ``lsb_cell``, each of its 1-, 2- and 4-LSB cells with its own source weight, and a binding row holds the worst of them to the same margin at every corner.
      - not built yet: ``lsb_cell`` and its crossing row (issue 3); the pending row of ``spec:crossing_margin`` names the case
    * - 3
-     - The 40 mismatch samples bind only at ``tt``. At the same current the transconductance of the SKY130 unary source is 19% higher at ff and -40 C than at tt (ngspice operating points), so the same threshold mismatch gives about 19% more current error there, and a sample at 0.45 LSB of DNL at ``tt`` can exceed 0.5 LSB at ``fast_cold`` unseen.
+     - The 40 mismatch samples bind only at ``tt``. With the same seeds, the current mismatch of the SKY130 unary source is 20% larger at ``fast_cold`` than at ``tt`` (0.838% against 0.699% of one source over 200 pairs, ``make characterise``), and 10% larger on SG13G2, so a sample at 0.45 LSB of DNL at ``tt`` can exceed 0.5 LSB at ``fast_cold`` unseen.
      - medium
-     - The 40-sample study at ``slow_hot`` and ``fast_cold`` is held to the same DNL and INL limits, run on the block that is released, and is a release condition listed in pending until it passes.
-     - not built yet: the linearity bench (issue 5); the pending rows ``study_mc_extremes`` name the case
+     - The unit source budget of 0.88% now holds at every locked corner, which took the SKY130 source from two segments of L 14 um to two of L 16 um. The 40-sample study at ``slow_hot`` and ``fast_cold`` is held to the same DNL and INL limits, run on the block that is released, and is a release condition listed in pending until it passes.
+     - the unit source study at every corner (``tests/test_characterise.py``); not built yet: the linearity bench (issue 5), and the pending rows ``study_mc_extremes`` name the case

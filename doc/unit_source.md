@@ -1,0 +1,134 @@
+# Unit source
+
+Every cell of `trimdac8` takes its current from `unit_source`, a long-channel PMOS stack (the source) under a short PMOS cascode. The source gates are on VBP, which a diode-connected unary source carrying I_REF sets, and the cascode gate is on VBC. The unary source carries 8 LSB (80 nA). The binary sources of 4, 2 and 1 LSB are built from the unary segment itself: the same width and segment length, repeated 8/weight times as often in series.
+
+| Kit | Weight | Source W (um) | Segments x L (um) | Cascode W / L (um) | Devices |
+|---|---|---|---|---|---|
+| SKY130 | 8 | 1.0 | 2 x 16 | 1.0 / 1.0 | 3 |
+| SKY130 | 4 | 1.0 | 4 x 16 | 1.0 / 1.0 | 5 |
+| SKY130 | 2 | 1.0 | 8 x 16 | 1.0 / 1.0 | 9 |
+| SKY130 | 1 | 1.0 | 16 x 16 | 1.0 / 1.0 | 17 |
+| SG13G2 | 8 | 1.0 | 1 x 20 | 0.5 / 1.0 | 2 |
+| SG13G2 | 4 | 1.0 | 2 x 20 | 0.5 / 1.0 | 3 |
+| SG13G2 | 2 | 1.0 | 4 x 20 | 0.5 / 1.0 | 5 |
+| SG13G2 | 1 | 1.0 | 8 x 20 | 0.5 / 1.0 | 9 |
+
+The SKY130 segments stay under 20 um because the combined models bin `pfet_01v8` only up to that length. VBC comes from a diode-connected PMOS on its own 80 nA (`CASCODE_BIAS` in the kit module), sized so that the drain of the source stack sits about 50 mV above the stack's saturation voltage at `tt`. It is W 0.5 um by 2 x L 16 um on SKY130 and W 0.5 um by L 30 um on SG13G2, and `bias_mirror` will start from it.
+
+## Results
+
+Every figure below comes from one run of `make characterise`, which made 62 ngspice runs in 285 s on this machine. Its output is committed as `doc/characterisation/unit_source_<kit>.json` and `inverter_leakage_<kit>.json`, and `tests/test_characterise.py` holds those files to the sizes in the kit modules. The budgets are those of the plan, section Budgets, and the hand calculations are described under Method.
+
+| Figure | Budget | SKY130 | Hand | SG13G2 | Hand |
+|---|---|---|---|---|---|
+| sigma of one unary source, worst corner | at most 0.88 % | 0.838 % (`fast_cold`) | 0.808 % | 0.624 % (`fast_cold`) | 0.691 % |
+| sigma of one unary source, `tt` | | 0.699 % (0.63 to 0.77) | 0.678 % | 0.568 % (0.51 to 0.62) | 0.622 % |
+| sigma of one LSB's worth, `tt` | at most 2.5 % | 1.98 % | 1.92 % | 1.61 % | 1.76 % |
+| overdrive at `tt`, top segment | | 0.276 V | 0.295 V | 0.181 V | 0.198 V |
+| overdrive at `slow_hot`, lesser segment | at least 0.15 V | 0.217 V | | 0.209 V | |
+| compliance at `slow_hot` | output range + 50 mV (1.05 V, 0.65 V) | 1.160 V | 1.116 V | 0.705 V | 0.631 V |
+| full-scale drift over the output range, worst | at most 0.5 LSB | 0.074 LSB (slow, cold) | | 0.125 LSB (fast, hot) | |
+| unary width | at least twice the minimum (0.84 um, 0.30 um) | 1.0 um | | 1.0 um | |
+| devices in the unary source | at most 3 | 3 | | 2 | |
+
+The bracketed ranges are 95 % intervals of a sigma from 200 pairs. Every budget is met on both kits, at the three locked corners and at the two crossings below.
+
+### Mismatch
+
+Each weight has 400 copies in four decks of 100, each deck with its own fixed seed, and copies are paired in order. The unary source was run again at `slow_hot` and `fast_cold` with the same seeds, so the three corners see the same normalised mismatch and differ by the corner alone.
+
+| Kit | Weight | sigma of a pair | sigma of one source | one LSB's worth | Hand |
+|---|---|---|---|---|---|
+| SKY130 | 8 | 0.989 % | 0.699 % | 1.98 % | 0.678 % |
+| SKY130 | 4 | 0.789 % | 0.558 % | 1.12 % | 0.479 % |
+| SKY130 | 2 | 0.504 % | 0.356 % | 0.50 % | 0.339 % |
+| SKY130 | 1 | 0.397 % | 0.281 % | 0.28 % | 0.240 % |
+| SG13G2 | 8 | 0.804 % | 0.568 % | 1.61 % | 0.622 % |
+| SG13G2 | 4 | 0.645 % | 0.456 % | 0.91 % | 0.440 % |
+| SG13G2 | 2 | 0.458 % | 0.324 % | 0.46 % | 0.311 % |
+| SG13G2 | 1 | 0.311 % | 0.220 % | 0.22 % | 0.220 % |
+
+The hand column uses the unary gm/Id at `tt` for every weight.
+
+| Kit | `tt` | `slow_hot` | `fast_cold` |
+|---|---|---|---|
+| SKY130, sigma of one unary source | 0.699 % | 0.571 % | 0.838 % |
+| SG13G2, sigma of one unary source | 0.568 % | 0.510 % | 0.624 % |
+
+The error grows by 20 % (SKY130) and 10 % (SG13G2) from `tt` to `fast_cold`, because the overdrive falls when the mobility rises. This is why the budget is held at the worst corner and not at `tt` alone.
+
+### Headroom at the corners
+
+| Kit | Corner | Vsg (V) | Overdrive top / bottom (V) | Vdsat top (V) | gm/Id (1/V) | Stack Vsd over Vdsat (mV) | Compliance (V) | Drift (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | tt, 1.8 V, 27 C | 1.245 | 0.276 / 0.182 | 0.254 | 6.55 | 65 | 1.417 | 0.036 |
+| SKY130 | slow_hot, 1.62 V, 125 C | 1.136 | 0.332 / 0.217 | 0.313 | 5.42 | 99 | 1.160 | 0.033 |
+| SKY130 | fast_cold, 1.98 V, -40 C | 1.313 | 0.233 / 0.155 | 0.211 | 7.81 | 52 | 1.651 | 0.036 |
+| SKY130 | ss, 1.62 V, -40 C | 1.344 | 0.244 / 0.163 | 0.220 | 7.42 | 37 | 1.280 | 0.074 |
+| SKY130 | ff, 1.62 V, 125 C | 1.102 | 0.319 / 0.208 | 0.302 | 5.59 | 75 | 1.175 | 0.044 |
+| SG13G2 | tt, 1.2 V, 27 C | 0.519 | 0.181 | 0.190 | 9.56 | 53 | 0.904 | 0.025 |
+| SG13G2 | slow_hot, 1.08 V, 125 C | 0.536 | 0.209 | 0.233 | 7.93 | 64 | 0.705 | 0.121 |
+| SG13G2 | fast_cold, 1.32 V, -40 C | 0.477 | 0.160 | 0.159 | 11.36 | 46 | 1.069 | -0.009 |
+| SG13G2 | ss, 1.08 V, -40 C | 0.581 | 0.164 | 0.162 | 11.11 | 47 | 0.822 | 0.054 |
+| SG13G2 | ff, 1.08 V, 125 C | 0.426 | 0.197 | 0.227 | 8.19 | 62 | 0.706 | 0.125 |
+
+The last two rows of each kit are the crossings that the specification's ranges allow outside the locked corners: slow devices cold and fast devices hot, both at the lowest supply, where the source runs out of headroom first. The third crossing, passives against transistors, does not apply to a cell without passive devices. The SG13G2 source is one device, so its top and bottom segment are the same. The drift is the loss of the unary current from 0 V to the top of the output range (1.0 V, 0.6 V), scaled to the 255 LSB of full scale, which is what the `fs_drift` row sees when every cell loses the same share. On SG13G2 at 125 C it comes from leakage at node D rather than from the cascode's output resistance, since a cascode of L 2 um or 3 um did not change it in trial runs.
+
+### Binary ratios
+
+| Kit | Corner | 4/8 | 2/8 | 1/8 |
+|---|---|---|---|---|
+| SKY130 | tt | -1.75 % | -2.54 % | -2.66 % |
+| SKY130 | slow_hot | -1.94 % | -2.43 % | -1.20 % |
+| SKY130 | fast_cold | -1.73 % | -2.64 % | -2.90 % |
+| SG13G2 | tt | +1.27 % | +1.76 % | +1.50 % |
+| SG13G2 | slow_hot | +1.52 % | +2.51 % | +3.67 % |
+| SG13G2 | fast_cold | +1.30 % | +1.74 % | +1.34 % |
+
+The errors are against weight/8, with nominal devices and the drains at 0 V. They move by at most 1.7 points (SKY130) and 2.3 points (SG13G2) between the corners. At the carry from code 7 to code 8 the three binary sources then give 6.85 LSB on SKY130 at `tt` and 7.15 LSB on SG13G2 at `slow_hot` against 7, which is about 0.15 LSB of DNL before mismatch. A trim of the binary segment count or length can remove the offset later, if the linearity bench needs the margin.
+
+## Sizing decisions
+
+The plan sized the binary sources at a narrower width with the unary segment length. An earlier run of the same command on that sizing (commit 6bb1d5a, binary sources at W 0.5 um, results not committed) gave ratio errors of +38 to +52 % on SKY130 and +5 to +18 % on SG13G2, moving by up to 38 points between corners. Both models have a strong narrow-width effect (the SKY130 threshold at W 0.5 um is 15 to 42 mV below that at W 1.0 um), and no trim at `tt` holds over the corners. Repeating the unary segment costs devices and area: the SKY130 binary sources take 31 devices against 13 in the plan's count, and their gate area is 14 times that of a unary source. The 800-device SKY130 budget still holds, but the binary slot of the matrix cannot hold these sources in a 12 um by 30 um slot. The matrix floorplan must take this into account.
+
+Two more changes came out of runs of the same command on intermediate sizes, whose results were not committed:
+
+- The SKY130 unary source first had two segments of L 12 um (0.902 % at `tt`, over budget) and then two of L 14 um (0.788 % at `tt` but 0.945 % at `fast_cold`). Two of L 16 um meet the budget at every corner.
+- The SG13G2 cascode was first W 1.0 um, like the source. At ff, 125 C and 1.08 V its compliance was 0.591 V against 0.65 V, because the drain junction of node D leaks about 120 pA there and the leakage falls as D rises. At W 0.5 um, with the bias device lengthened from L 25 um to L 30 um to keep the 50 mV margin, the compliance is 0.706 V.
+
+## Digital leakage
+
+The same command measures minimum-width inverters on the fast process at the highest supply, for the power budget of the digital cells. Each value is the mean supply current over the two input states, checked against the two off devices simulated on their own.
+
+| Kit | L (um) | ff, 125 C (nA) | ff, -40 C (nA) |
+|---|---|---|---|
+| SKY130, 1.98 V | 0.15 | 7.76 | 0.0033 |
+| SKY130, 1.98 V | 0.25 | 0.22 | 0.0050 |
+| SG13G2, 1.32 V | 0.13 | 2.53 | 0.0044 |
+| SG13G2, 1.32 V | 0.25 | 5.61 | 0.036 |
+
+On SKY130 almost all the hot leakage is the PMOS, and L 0.25 um cuts it by a factor of 35. On SG13G2 the NMOS at L 0.25 um leaks more than at 0.13 um in this model, so a longer device does not help there.
+
+## Method
+
+The testbenches are ngspice decks in `benches/characterise/`, written as Jinja2 templates. `checkercell/characterise.py` renders one deck per run into `build/characterise/<kit>/<run>/`, with the netlists written there by the project's own exporter and the kit's ngspice start-up file as `.spiceinit`, so each rendered deck can be run again there with `ngspice -b` (SG13G2 needs `PDK_ROOT` and `PDK=ihp-sg13g2`). The decks use reltol 1e-6, because the drift and mismatch figures are near 0.1 %, the size of ngspice's default reltol. The driver fails on an empty log, an ngspice error line, a value that is missing or not a finite number, or a non-zero exit.
+
+- Bias: a diode-connected unary `unit_source` on an ideal 80 nA sink for VBP, and the cascode bias device on a second 80 nA sink for VBC.
+- Overdrive: Vsg - |Vth| with the model's own threshold (BSIM4 `vth`, PSP `vth`) and the drain at 0 V. The top segment is the one nearest VDD, without body effect. The bottom segment is saturated, sets the current and sees body effect. The budget is held on the lesser.
+- Vdsat: BSIM4 `vdsat`, PSP `vdss`.
+- gm/Id: ln(I(+1 mV) / I(-1 mV)) / 2 mV of gate.
+- Compliance: D swept from 0 V in 1 mV steps, the lowest D at which the current falls through 99.9 % of its value at 0 V.
+- Drift: the current at the top of the output range, read from the sweep and again from an operating point of its own.
+- Mismatch: the kit's mismatch section at each corner (`tt_mm`, `mos_tt_mismatch` and so on), pair deviation (I_a - I_b) / mean, one source as the pair figure over sqrt 2, one LSB's worth as one source times sqrt(weight).
+
+Each figure is compared once with a hand calculation in `tests/test_characterise.py`:
+
+- Mismatch: sqrt((gm/Id x A_VT / sqrt(W L))^2 + (A_beta / sqrt(W L))^2 + (sigma_W / W)^2 / N + (sigma_L / L_seg)^2 / N), with the simulated gm/Id, W L the area of the whole stack and N the segments, since both models draw each term for each device on its own. The SKY130 model holds only the threshold term (A_VT 5.856 mV um). The SG13G2 model adds the current factor (0.33 % um) and 4 nm of width and 2 nm of length on every device. The test allows 25 %.
+- Overdrive at `tt`: the square law with K'/n taken as the slope of sqrt(Id) against Vsg of a unary source between 80 and 320 nA (59 uA/V2 on SKY130, 82 uA/V2 on SG13G2). The test allows 15 %. The same law gives gm/Id = 2/Vov and Vdsat near Vov.
+- Compliance at `slow_hot`: the cascode leaves saturation at VDD - Vsd(stack) - Vdsat(cascode). The simulation runs 44 mV (SKY130) and 73 mV (SG13G2) past this edge, because the stack's own output resistance absorbs the start of the squeeze and PSP's Vdsat of a cascode in weak inversion is generous. The test allows 0 to 100 mV.
+- Binary ratios: weight/8 x ((Vsg - |Vth_weight|) / (Vsg - |Vth_8|))^2 with each source's own top-segment threshold. The test allows 12 %.
+- Drift: the loss recomputed from the separate operating point. Leakage: the inverter against its off devices alone, within 20 % at 125 C.
+
+## What was run and what was not
+
+We simulated the schematic netlists of the sources only, with no layout parasitics and no switch pair. The 50 mV across the switch is the plan's figure, not a simulated one. We did not simulate noise, transients or the binary sources' compliance. The SKY130 model takes mismatch on the threshold only, so any width or mobility mismatch of real SKY130 devices is not in these figures. On SG13G2 a W 1 um by L 20 um gate draws about 21 pA of tunnelling current at `tt`, so the 100 copies of a mismatch deck pull the reference down by about 2.7 % (the pair figures do not see this), and the source gates of the whole array should put full scale about 1 % low.
