@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case they worked through, with the fix now in the plan and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named. No limit of the specification was changed.
+Before design work the plan went to reviewers who had no part in it. Each finding below is a failing case they worked through, with the fix now in the plan and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named. No limit of the specification was changed.
 
 First review
 ------------
