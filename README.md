@@ -13,7 +13,7 @@ Two commands do everything:
 | `make` | creates `.venv` (Python 3.11 with pinned `hdl21`, `sky130-hdl21`, `ihp-hdl21`, `klayout`, `jinja2`, `numpy`, `pytest`) and builds the SPICE netlist and GDS of every cell for both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs pytest, then `signoff run` on `signoff/trimdac8_sky130.toml` and `signoff/trimdac8_sg13g2.toml`, the two kits in parallel with one run folder each (`build/signoff/<name>/`) |
 
-`make characterise` runs the sizing study of the unit source (see `doc/unit_source.md`). It takes longer and is not part of CI. `.ci/run` installs the system packages it uses, checks that the machine's tools are present, calls `make test` and prints `signoff/pending` and `tests/misses.md`.
+`make characterise` runs the sizing study of the unit source on both kits and rewrites the committed results in `doc/characterisation/` (about 5 minutes, 62 ngspice runs, four at a time). It is not part of CI, but pytest holds the committed results to the current sizes and to hand calculations. `make views` copies freshly built netlists into `views/<kit>/`, which signoff's rebuilt check compares with every build. `.ci/run` installs the system packages it uses, checks that the machine's tools are present, calls `make test` and prints `signoff/pending` and `tests/misses.md`.
 
 ## Tools the project needs
 
@@ -33,3 +33,10 @@ These come with the machine and are not installed by the project: `signoff`, ngs
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` fault patches |
 
 GDS, waveforms and extraction output are built by make and never committed.
+
+## Design notes
+
+| Note | Contents |
+|---|---|
+| `doc/unit_source.md` | sizing of the cascoded unit source of every weight on both kits, with mismatch, overdrive, compliance and drift at the corners |
+| `doc/design_review.rst` | the failing cases found in the reviews of the plan, their fixes and what covers them |
