@@ -3,7 +3,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
-SOURCES := $(shell find checkercell -name '*.py') pyproject.toml
+SOURCES := $(filter-out checkercell/characterise.py,$(shell find checkercell -name '*.py')) pyproject.toml
 
 export PDK_ROOT ?= /opt/pdk
 

@@ -17,6 +17,7 @@ import jinja2
 import numpy as np
 
 from checkercell import kits
+from checkercell.config import TRIMDAC8
 from checkercell.netlist import cells, export
 from checkercell.netlist.devices import nmos, pmos
 from checkercell.sizing import WEIGHTS, source_geometry
@@ -28,7 +29,8 @@ RUNS = ROOT / "build" / "characterise"
 COMMAND = ".venv/bin/python -m checkercell.characterise"
 
 # STUDY
-REFERENCE_CURRENT = 80e-9       # A, I_REF and one unary source
+REFERENCE_CURRENT = TRIMDAC8["unit_current"] * 2 ** TRIMDAC8["binary_bits"]     # A, I_REF and one unary source
+FULL_SCALE_LSB = 2 ** TRIMDAC8["bits"] - 1
 PAIRS = 200                     # mismatch samples of each weight
 PAIRS_PER_DECK = 50
 SEED = 4001
@@ -66,9 +68,14 @@ def leakage_corners(table: dict) -> dict[str, dict]:
 
 def leakage_figures(kit, values: dict[str, float]) -> dict:
     """Mean supply current of an inverter over its two input states, and of its devices alone, in nA."""
+    names = [f"{part}_{length_tag(length)}" for length in leakage_lengths(kit)
+             for part in ("leak_low", "leak_high", "off_nmos", "off_pmos")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"{kit.NAME}: no leakage value for {', '.join(missing)}")
     figures = {}
     for length in leakage_lengths(kit):
-        tag = round(length * 1000)
+        tag = length_tag(length)
         low, high = values[f"leak_low_{tag}"], values[f"leak_high_{tag}"]
         if min(low, high) <= 0:
             raise CharacteriseError(f"{kit.NAME}: inverter of L {length} um draws no supply current")
@@ -88,7 +95,6 @@ OVERDRIVE_MIN_V = 0.15
 SWITCH_DROP_V = 0.05
 UNARY_WIDTH_FACTOR = 2          # times the kit minimum width
 UNARY_DEVICES_MAX = 3
-FULL_SCALE_LSB = 255
 DRIFT_MAX_LSB = 0.5
 
 CORNER_NAMES = (
@@ -218,15 +224,17 @@ def inverter(kit, length: float) -> list[h.Module]:
             _device_module(f"{name}_pmos", pmos(kit, kit.MIN_WIDTH, length))]
 
 
+def length_tag(length: float) -> int:
+    return round(length * 1000)
+
+
 def leakage_cell(length: float) -> str:
-    return f"inverter_l{round(length * 1000)}"
+    return f"inverter_l{length_tag(length)}"
 
 
 def netlists(kit) -> dict[str, str]:
-    texts = {}
-    for weight in WEIGHTS:
-        module = cells.unit_source(cells.SourceParams(kit=kit.NAME, weight=weight))
-        texts[cells.source_name(weight)] = export.spice_text(module)
+    sources = cells.build(kit.NAME)
+    texts = {name: export.spice_text(sources[name]) for name in map(cells.source_name, WEIGHTS)}
     texts["cascode_bias"] = export.spice_text(cascode_bias(kit))
     for length in leakage_lengths(kit):
         for module in inverter(kit, length):
@@ -289,7 +297,7 @@ def corner_job(kit, name: str, corner: dict) -> Job:
 
 
 def leakage_job(kit, name: str, corner: dict) -> Job:
-    lengths = [{"um": length, "tag": round(length * 1000), "cell": leakage_cell(length)}
+    lengths = [{"um": length, "tag": length_tag(length), "cell": leakage_cell(length)}
                for length in leakage_lengths(kit)]
     context = _common(kit, corner, kit.MODEL_SECTIONS[corner["process"]])
     context.update(process=corner["process"], lengths=lengths)

@@ -334,7 +334,7 @@ def test_inverter_without_leakage_raises(low, high):
 def test_inverter_with_a_missing_value_raises():
     values = leakage_values()
     del values["leak_high_250"]
-    with pytest.raises(KeyError):
+    with pytest.raises(CharacteriseError, match="no leakage value for leak_high_250"):
         characterise.leakage_figures(kit_module("sky130"), values)
 
 

@@ -1,7 +1,6 @@
 from checkercell.sizing import Device
 
 NAME = "sg13g2"
-SIGNOFF_KIT = "ihp-sg13g2"
 PDK_DIR = "ihp-sg13g2"
 VDD = 1.2
 MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOSlv.lib"

@@ -1,7 +1,6 @@
 from checkercell.sizing import Device
 
 NAME = "sky130"
-SIGNOFF_KIT = "sky130"
 PDK_DIR = "sky130A"
 VDD = 1.8
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
