@@ -1,27 +1,48 @@
-"""Build the netlists and layouts of one kit: python -m checkercell.build KIT FOLDER."""
+"""Build the netlists and layouts of one configuration: python -m checkercell.build KIT FOLDER [options]."""
 import argparse
 import sys
 from pathlib import Path
 
-from checkercell import kits, layout
+from checkercell import kits, layout, sizing
+from checkercell.config import TRIMDAC8, ConfigError, DacConfig
 from checkercell.netlist import cells, export
 
 
-def main(argv=None) -> int:
+def split(text: str) -> tuple[int, int]:
+    unary, colon, binary = text.partition(":")
+    if not colon or not unary.isdigit() or not binary.isdigit():
+        raise argparse.ArgumentTypeError(f"split {text!r} is not of the form UNARY:BINARY, such as 5:3")
+    return int(unary), int(binary)
+
+
+def parse(argv) -> argparse.Namespace:
     parser = argparse.ArgumentParser(prog="python -m checkercell.build")
     parser.add_argument("kit", help="kit name")
     parser.add_argument("folder", type=Path, help="output folder, such as build/sky130")
+    parser.add_argument("--bits", type=int, default=TRIMDAC8["bits"], help="resolution (default %(default)s)")
+    parser.add_argument("--split", type=split, default=(TRIMDAC8["unary_bits"], TRIMDAC8["binary_bits"]),
+                        help="unary:binary bits (default 5:3)")
+    parser.add_argument("--unit-current-na", type=float, default=TRIMDAC8["unit_current"] * 1e9,
+                        help="one LSB in nA (default %(default)g)")
+    parser.add_argument("--sequence", default=TRIMDAC8["sequence"], help="switching sequence (default %(default)s)")
     parser.add_argument("--netlist-only", action="store_true", help="write the SPICE netlists only")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
+
+def main(argv=None) -> int:
+    args = parse(argv)
     try:
         kits.load(args.kit)
-    except kits.KitError as error:
+        config = DacConfig(kit=args.kit, bits=args.bits, unary_bits=args.split[0], binary_bits=args.split[1],
+                           unit_current=args.unit_current_na * 1e-9, sequence=args.sequence)
+        sizing.check(config, kits.load(config.kit))
+    except (kits.KitError, ConfigError, sizing.SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    print(f"configuration {config}")
 
     # NETLISTS
-    modules = cells.build(args.kit)
+    modules = cells.build(config)
     for path in export.write_cells(modules, args.folder / "netlist"):
         print(f"netlist {path} ({export.WRITER})")
     if args.netlist_only:
@@ -30,7 +51,7 @@ def main(argv=None) -> int:
     # LAYOUTS
     gds_folder = args.folder / "gds"
     gds_folder.mkdir(parents=True, exist_ok=True)
-    for name, (drawn, top) in layout.draw(args.kit).items():
+    for name, (drawn, top) in layout.draw(config).items():
         path = gds_folder / f"{name}.gds"
         layout.write(drawn, top, path)
         print(f"layout {path}")

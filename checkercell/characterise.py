@@ -17,7 +17,7 @@ import jinja2
 import numpy as np
 
 from checkercell import kits
-from checkercell.config import TRIMDAC8
+from checkercell.config import TRIMDAC8, DacConfig
 from checkercell.netlist import cells, export
 from checkercell.netlist.devices import nmos, pmos
 from checkercell.sizing import WEIGHTS, source_geometry
@@ -233,7 +233,7 @@ def leakage_cell(length: float) -> str:
 
 
 def netlists(kit) -> dict[str, str]:
-    sources = cells.build(kit.NAME)
+    sources = cells.build(DacConfig(kit=kit.NAME, **TRIMDAC8))
     texts = {name: export.spice_text(sources[name]) for name in map(cells.source_name, WEIGHTS)}
     texts["cascode_bias"] = export.spice_text(cascode_bias(kit))
     for length in leakage_lengths(kit):
@@ -532,7 +532,7 @@ def _rounded(value):
 def assemble(kit, corner_table: dict, results: dict, texts: dict) -> dict:
     geometry = {}
     for weight in WEIGHTS:
-        shape = source_geometry(kit, weight)
+        shape = source_geometry(kit, weight, TRIMDAC8["unit_current"])
         geometry[str(weight)] = {"source": _device(shape.source), "cascode": _device(shape.cascode)}
 
     mismatch = {}

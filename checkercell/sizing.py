@@ -1,6 +1,12 @@
+import math
 from dataclasses import dataclass
 
 WEIGHTS = (8, 4, 2, 1)
+UNARY_WEIGHT = 8
+
+
+class SizingError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -21,7 +27,28 @@ class SourceGeometry:
         return self.source.length * self.source.count
 
 
-def source_geometry(kit, weight: int) -> SourceGeometry:
+def check_unit_current(kit, unit_current: float) -> None:
+    if not math.isclose(unit_current, kit.UNIT_CURRENT, rel_tol=1e-6):
+        raise SizingError(
+            f"unit current {unit_current * 1e9:g} nA has not been characterised on {kit.NAME}, "
+            f"the sources are sized for {kit.UNIT_CURRENT * 1e9:g} nA only")
+
+
+def check(config, kit) -> None:
+    """Refuse a configuration that the kit's sizing does not cover, before anything is built."""
+    check_unit_current(kit, config.unit_current)
+    if config.unary_weight != UNARY_WEIGHT:
+        raise SizingError(
+            f"split {config.unary_bits}:{config.binary_bits} needs unary sources of {config.unary_weight} LSB, "
+            f"but only the {UNARY_WEIGHT}-LSB unary source is sized, so the split must have 3 binary bits")
+
+
+def weights(config) -> tuple[int, ...]:
+    """Source weights of the configuration, unary first."""
+    return (config.unary_weight, *sorted(config.binary_weights, reverse=True))
+
+
+def source_geometry(kit, weight: int, unit_current: float) -> SourceGeometry:
     """Cascoded source of one cell, built from the unary source's own segment.
 
     Every weight keeps the unary width, segment length and cascode, and repeats the segment
@@ -30,7 +57,8 @@ def source_geometry(kit, weight: int) -> SourceGeometry:
     effect (the sizing note gives the figures).
     """
     if weight not in WEIGHTS:
-        raise ValueError(f"weight {weight} is not one of {WEIGHTS}")
+        raise SizingError(f"weight {weight} is not one of {WEIGHTS}")
+    check_unit_current(kit, unit_current)
     unary = kit.UNARY_SOURCE
-    segment = Device(unary.width, unary.length, unary.count * 8 // weight)
+    segment = Device(unary.width, unary.length, unary.count * UNARY_WEIGHT // weight)
     return SourceGeometry(weight, segment, kit.CASCODE)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went to reviewers who had no part in it. Each finding below is a failing case they worked through, with the fix now in the plan and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named. No limit of the specification was changed.
+The plan went to reviewers who had no part in it, twice before design work and once after the first cells. Each finding below is a failing case they worked through, with the fix now in the plan and the test or run that covers it. Where the covering part is not built yet, the issue that builds it is named (the issues were filed again after the third review, so the numbers below are the current ones). No limit of the specification was changed.
 
 First review
 ------------
@@ -18,53 +18,53 @@ First review
    * - 1
      - The SKY130 netlist would hold about 2,500 devices if each 8-LSB source were eight 1-LSB units with five-segment stacks. ngspice then takes about 74 s to reach one operating point, so 123 linearity runs a kit take hours.
      - high
-     - The unary source is one series stack and one cascode: three devices on SKY130 (W 1.0 um, two segments of L 16 um, cascode W 1.0 um by L 1.0 um). The simulated SKY130 netlist holds at most 800 devices, and the 40-sample Monte Carlo at the extreme corners is a study outside CI. The binary sources repeat the unary segment at the unary width, which takes 31 devices for the three of them on SKY130 against 13 in the plan's count, because a narrower source did not hold its ratio over the corners (see the unit source note).
-     - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the whole-block count with ``trimdac8`` (issue 5)
+     - The unary source is one series stack and one cascode: three devices on SKY130 (W 1.0 um, two segments of L 16 um, cascode W 1.0 um by L 1.0 um). The simulated SKY130 netlist holds at most 1,200 devices (800 in the first plan, raised in the third plan because a static latch and two buffers take about 16 devices a cell), and the 40-sample Monte Carlo at the extreme corners is a study outside CI. The binary sources repeat the unary segment at the unary width, which takes 31 devices for the three of them on SKY130 against 13 in the plan's count, because a narrower source did not hold its ratio over the corners (see the unit source note).
+     - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the whole-block count with ``trimdac8`` (issue 13)
    * - 2
      - A 5% gradient along the 8-slot rows lets the ``raster`` sequence through the sequence check (INL peaks at -0.43 LSB), while along the columns it reaches -2.0 LSB.
      - high
      - The sequence check applies the gradient along the rows, the columns and the diagonal and fails on the worst.
-     - not built yet: the sequence check and the ``raster_gradient`` fault (issue 4)
+     - not built yet: the sequence check and the ``raster_gradient`` fault (issue 15, the behavioural model)
    * - 3
      - A 10 nA unit at the SKY130 minimum width (0.42 um) becomes an illegal 0.21 um device under the ``half_width_source`` fault, and ngspice stops instead of failing DNL. On SG13G2 half of 0.15 um is below the PCell minimum.
      - high
      - Every unary source is at least twice the kit's minimum width (1.0 um on both kits), so a source at half width is still a legal device.
-     - ``tests/test_netlist.py`` (unary width at least twice the minimum); the ``half_width_source`` fault (issue 5)
+     - ``tests/test_netlist.py`` (unary width at least twice the minimum); the ``half_width_source`` fault (issue 13)
    * - 4
      - A fault added before its target row passes cannot turn a pass into a fail, so the faults check fails and the verdict is FAIL.
      - medium
      - A fault is added to a kit's configuration in the same change that makes its target pass on that kit, and its pending row stands until then.
-     - the landing of each fault (issues 3, 4 and 5)
+     - the landing of each fault (issues 11, 12, 13 and 15)
    * - 5
      - Node D of the on cells and the long IOUT tracks put about 360 fF on IOUT, which gives about 610 ns of settling against 500 ns.
      - medium
      - IOUT, node D included, has a budget of 200 fF, and IOUT and IOUTB run across the source devices.
-     - not built yet: the ``settling`` row and the extracted IOUT capacitance (issue 6)
+     - not built yet: the ``settling`` row and the extracted IOUT capacitance (issue 14)
    * - 6
      - The settling search could find a re-entry into the band after the next clock edge and report about 550 ns.
      - medium
      - The search window ends at the next falling CLK edge, and an output still outside the band there prints 1000 ns.
-     - not built yet: the settling measurement and its tests (issue 6)
+     - not built yet: the settling measurement and its tests (issue 14)
    * - 7
      - The SG13G2 mismatch model varies W by 4 nm (one sigma) on every device, which alone gives 2.7% at W 0.15 um.
      - medium
      - The mismatch budget takes every term of the kit's mismatch model, and no SG13G2 source is narrower than 0.3 um (the unary source is 1.0 um, the binary sources 0.5 um).
-     - ``tests/test_netlist.py`` (source widths), the characterisation of ``doc/unit_source.md`` and its tests; the ``_mc`` linearity rows (issue 5)
+     - ``tests/test_netlist.py`` (source widths), the characterisation of ``doc/unit_source.md`` and its tests; the ``_mc`` linearity rows (issue 13)
    * - 8
      - The ring check asked for one polygon with one hole on the contact layer, so a correct guard ring of separate cuts failed.
      - low
      - One closed loop with one hole on the tap diffusion, ``li1`` (SKY130) and metal 1, and the contacts checked by their gaps along the loop.
-     - not built yet: the ring check and the ``guard_ring_gap`` fault (issue 4)
+     - not built yet: the ring check and the ``guard_ring_gap`` fault (issue 12)
    * - 9
      - A 12 um by 30 um slot in a 6 by 10 grid is about 22,000 um2 on SKY130 before the decoder, bias and guard ring, against the 20,000 um2 stretch row.
      - low
      - The budget gives the expected area (about 28,000 um2 on SKY130, 10,000 um2 on SG13G2). The stretch row stays and prints unmet until the slot shrinks.
-     - the ``area`` stretch row, printed by signoff (issue 5)
+     - the ``area`` stretch row, printed by signoff (issue 13)
 
 Second review
 -------------
 
-A second reading of the plan and the specification gave three more cases, and each held. Cases 1 and 3 were checked with the shortest runs that show them. Case 2 was checked by reading the plan only, because ``lsb_cell`` is not built yet. The parts that would carry each case are not built yet, so the rule is written here and into the reason of the part's pending row, and the case comes in with that part.
+A second reading of the plan and the specification gave three more cases, and each held. Cases 1 and 3 were checked with the shortest runs that show them. Case 2 was checked by reading the plan only, because ``lsb_cell`` is not built yet. The parts that would carry each case are not built yet, so the rule is written here, each case stands in pending until its part passes it, and the case comes in with that part.
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +79,56 @@ A second reading of the plan and the specification gave three more cases, and ea
      - Power is judged at the three locked corners only, and the plan's power budget was taken at ff and -40 C. At ff, 125 C and 1.98 V a minimum-length SKY130 inverter leaks 7.8 nA against 3 pA at -40 C (the leakage study of ``make characterise``, ``doc/characterisation/inverter_leakage_sky130.json``). About 215 inverter equivalents of latch, buffer and decoder would then add about 1.7 uA, 3.3 uW, and the block would reach about 11.8 uW against 10 uW. On SG13G2 the same inverter leaks 2.5 nA at ff, 125 C and 1.32 V, about 0.7 uW in all, inside its budget.
      - high
      - The power bench also runs at ff, 125 C and the highest VDD on both kits, as a binding row of our own configuration. SKY130 digital devices are drawn at L 0.25 um (0.21 nA an inverter in the same run) unless that row passes with shorter ones.
-     - not built yet: the power bench and its row (issue 6), the digital cells (issues 3 and 4); the pending row of ``spec:power`` names the case
+     - not built yet: the power bench and the own row ``power_fast_hot`` of both configurations (issue 14), the digital cells (issues 11 and 12); the row stands in pending until it passes
    * - 2
      - The binary cells have their own buffer sizing, but the crossing row binds only ``current_cell``. A 1-LSB driver that breaks before it makes at ``slow_hot`` would only be printed, and no other binding row sees it, since settling steps between codes 64 and 192 move unary cells only.
      - medium
      - The crossing bench also runs on ``lsb_cell``, each of its 1-, 2- and 4-LSB cells with its own source weight, and a binding row holds the worst of them to the same margin at every corner.
-     - not built yet: ``lsb_cell`` and its crossing row (issue 3); the pending row of ``spec:crossing_margin`` names the case
+     - not built yet: ``lsb_cell`` and the own row ``crossing_margin_lsb`` of both configurations (issue 11); the row stands in pending until it passes
    * - 3
      - The 40 mismatch samples bind only at ``tt``. With the same seeds, the current mismatch of the SKY130 unary source is 20% larger at ``fast_cold`` than at ``tt`` (0.838% against 0.699% of one source over 200 pairs, ``make characterise``), and 10% larger on SG13G2, so a sample at 0.45 LSB of DNL at ``tt`` can exceed 0.5 LSB at ``fast_cold`` unseen.
      - medium
      - The unit source budget of 0.88% now holds at every locked corner, which took the SKY130 source from two segments of L 14 um to two of L 16 um. The 40-sample study at ``slow_hot`` and ``fast_cold`` is held to the same DNL and INL limits, run on the block that is released, and is a release condition listed in pending until it passes.
-     - the unit source study at every corner (``tests/test_characterise.py``); not built yet: the linearity bench (issue 5), and the pending rows ``study_mc_extremes`` name the case
+     - the unit source study at every corner (``tests/test_characterise.py``); not built yet: the linearity bench (issue 13) and the study at the extreme corners (issue 17); the pending rows ``study_mc_extremes`` name the case
+
+Third review
+------------
+
+The first cells changed the plan. The binary sources repeat the unary segment, so they take 14 slots of one unary source's gate area, and the matrix grows to 6 by 8 active slots inside an 8 by 10 grid with its dummy ring. The changed sections of the plan went to one reviewer, and each finding below was worked with hand calculations and short runs before the plan took the fix. The reviewer also simulated the unit source again with decks written apart from ours and agreed with ``doc/unit_source.md`` within sampling spread (SKY130 unary sigma 0.743% against our 0.699% over 400 pairs, SG13G2 0.570% against 0.568%, compliance and the 1-LSB ratio within 4 mV and 0.01 points), as the review records. We have not run those decks ourselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Moving the 80 extreme-corner Monte Carlo runs a kit into CI rested on a claim that load times had fallen to a third, which did not hold at 1,000 devices (7.9 s against 7.5 s). A 1,008-device SKY130 deck takes about 30 s a run with its 257-point sweep, so the 160 runs would add about 80 CPU minutes, and the SG13G2 line of the CI table counted load time only.
+     - medium
+     - The 40-sample runs at ``slow_hot`` and ``fast_cold`` stay a study outside CI, run before every release and held by ``study_mc_extremes``. The CI table is rebased on 30 s a linearity run on both kits, about 57 minutes on 2 cores, and the levers that cut cost without touching a row are listed in the plan.
+     - not built yet: the timed linearity run of the extracted block and the CI wall time on 2 cores (issue 13), the Monte Carlo study (issue 17)
+   * - 2
+     - The series links between the pieces of a binary source are slow, high-impedance nodes. The middle link of the SKY130 1-LSB stack has about 160 fF and 0.8 us, and 2.5 fF of CLK coupling moves the 1-LSB current by about 0.28 LSB at every edge, with 0.15 LSB left after 500 ns. No bench saw it, since settling steps between codes 64 and 192 with D[2:0] at 0 and linearity is a DC sweep.
+     - medium
+     - The links run in tracks of their own between VDD shields and cross CLK and the decoder lines at right angles, and the pieces of one source take neighbouring slots where the placement allows. A settling step between codes 63 and 191 is held to the same 500 ns.
+     - the own row ``settling_binary`` of both configurations, listed now and pending until its bench passes (issue 14); the link routing (issue 12)
+   * - 3
+     - The area estimate came from a 200 um2 slot that is not drawn. The working slot of 12 um by 30 um gives 28,800 um2 for the 80 slots and about 35,000 um2 for the block, against 21,000 um2 in the plan.
+     - low
+     - The plan gives both ends of the estimate until a slot is drawn, and the 20,000 um2 stretch row prints unmet until then.
+     - the ``area`` stretch row, printed by signoff once ``trimdac8`` is laid out (issue 13); the drawn slot of ``current_cell`` (issue 11)
+   * - 4
+     - The sequence check's held figures were those of the old 4 by 8 grid. On the 6 by 8 grid with binary pieces ``raster`` gave 2.26 LSB along the columns, 0.26 LSB along the rows and 1.10 LSB along the diagonal in one trial placement, so a test holding 2.1 LSB would fail or be loosened.
+     - low
+     - The tests compute the held figures from the placer's table of the built grid and keep a 4 by 8 case of their own.
+     - not built yet: the sequence check's tests (issue 15, the behavioural model)
+   * - 5
+     - The next release's floorplan did not follow the new matrix rule. 127 unary slots and 14 binary pieces need 141 active slots, more than a 16 by 8 matrix holds, and about 3,900 devices.
+     - low
+     - The plan restates the 10-bit floorplan and its cost, and the 10-bit block gets its own review before it is built.
+     - the pending row ``release_trimdac10`` and that block's own review
+
+The reviewer's quick Monte Carlo with the measured sigmas and binary ratio errors (2,000 sets of 40 samples) put the worst DNL of a 40-sample set at ``fast_cold`` on SKY130 at 0.39 LSB (median) and 0.47 LSB (99th percentile), against 0.5 LSB. The binary sources are therefore trimmed at ``tt`` until the carry from code 7 to code 8 is within 0.02 LSB with nominal devices, which the block issue does and records in the unit source note (issue 13). The review also found that gradient cancellation with centrosymmetric binary pieces, the 1,200-device ceiling, the dummy-ring and guard-ring checks on the 8 by 10 grid and the need for reltol 1e-6 hold.

@@ -19,6 +19,7 @@ MAX_SEGMENT_LENGTH = 20.0   # combined models bin pfet_01v8 up to L = 20 um
 MIN_SOURCE_WIDTH = MIN_WIDTH
 
 # SIZING
+UNIT_CURRENT = 10e-9        # A, the LSB the sources were characterised at
 UNARY_SOURCE = Device(width=1.0, length=16.0, count=2)
 CASCODE = Device(width=1.0, length=1.0)
 SWITCH = Device(width=0.42, length=0.15)

@@ -3,10 +3,10 @@ import importlib
 import klayout.db as db
 
 
-def draw(kit_name: str) -> dict[str, tuple[db.Layout, db.Cell]]:
-    """Every drawn cell of the kit, each in a layout of its own, by cell name."""
-    module = importlib.import_module(f"checkercell.layout.{kit_name}")
-    return module.draw_all()
+def draw(config) -> dict[str, tuple[db.Layout, db.Cell]]:
+    """Every drawn cell of the configuration, each in a layout of its own, by cell name."""
+    module = importlib.import_module(f"checkercell.layout.{config.kit}")
+    return module.draw_all(config)
 
 
 def write(layout: db.Layout, cell: db.Cell, path) -> None:

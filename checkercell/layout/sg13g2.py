@@ -6,7 +6,8 @@ import klayout.db as db
 from checkercell import kits
 from checkercell.kits import sg13g2 as kit
 from checkercell.netlist.cells import source_name
-from checkercell.sizing import WEIGHTS, source_geometry
+from checkercell import sizing
+from checkercell.sizing import source_geometry
 
 DBU = 0.001                 # um per layout unit
 EAST, WEST, NORTH, SOUTH = "east", "west", "north", "south"
@@ -266,8 +267,8 @@ def ntap_params() -> dict[str, str]:
     return {"w": _size(kit.RULES["NBL.a"])}
 
 
-def unit_source(weight: int) -> tuple[db.Layout, db.Cell]:
-    geometry = source_geometry(kit, weight)
+def unit_source(weight: int, unit_current: float) -> tuple[db.Layout, db.Cell]:
+    geometry = source_geometry(kit, weight, unit_current)
     drawing = Drawing(source_name(weight))
     upright = db.Trans.R90
     segment, cascode_params = _mos(geometry.source), _mos(geometry.cascode)
@@ -373,8 +374,8 @@ def switch_pair() -> tuple[db.Layout, db.Cell]:
     return drawing.finish()
 
 
-def draw_all() -> dict[str, tuple[db.Layout, db.Cell]]:
+def draw_all(config) -> dict[str, tuple[db.Layout, db.Cell]]:
     _register_pcells()
-    cells = {source_name(weight): unit_source(weight) for weight in WEIGHTS}
+    cells = {source_name(weight): unit_source(weight, config.unit_current) for weight in sizing.weights(config)}
     cells["switch_pair"] = switch_pair()
     return cells

@@ -6,7 +6,8 @@ from checkercell.layout.sky130_devices import (
     on_grid, poly_contact, port, rule, tap, tap_width, via_pad,
 )
 from checkercell.netlist.cells import source_name
-from checkercell.sizing import WEIGHTS, source_geometry
+from checkercell import sizing
+from checkercell.sizing import source_geometry
 
 
 def _well(sketch: Sketch, pdiff: db.Box, ntap: db.Box) -> None:
@@ -14,10 +15,10 @@ def _well(sketch: Sketch, pdiff: db.Box, ntap: db.Box) -> None:
     sketch.box("nwell", well + grow(ntap, rule("nwell.ntap_enclosure"), rule("nwell.ntap_enclosure")))
 
 
-def unit_source(weight: int) -> Sketch:
+def unit_source(weight: int, unit_current: float) -> Sketch:
     """The source segments in a serpentine of diffusion columns under shared gate bands, each column
     as long as the unary source. The last column runs on into the cascode and ends in D at the bottom."""
-    geometry = source_geometry(kit, weight)
+    geometry = source_geometry(kit, weight, unit_current)
     if geometry.cascode.width != geometry.source.width:
         raise ValueError(f"the cascode of weight {weight} is not as wide as its source")
     per_column = kit.UNARY_SOURCE.count
@@ -192,6 +193,6 @@ def switch_pair() -> Sketch:
     return sketch
 
 
-def draw_all() -> dict[str, tuple[db.Layout, db.Cell]]:
-    sketches = [unit_source(weight) for weight in WEIGHTS] + [switch_pair()]
+def draw_all(config) -> dict[str, tuple[db.Layout, db.Cell]]:
+    sketches = [unit_source(weight, config.unit_current) for weight in sizing.weights(config)] + [switch_pair()]
     return {sketch.cell.name: (sketch.layout, sketch.cell) for sketch in sketches}

@@ -1,23 +1,29 @@
+from typing import Literal
+
 import hdl21 as h
 
-from checkercell import kits
+from checkercell import kits, sizing
 from checkercell.netlist.devices import pmos
-from checkercell.sizing import source_geometry
+
+KitName = Literal[kits.KITS]
+Weight = Literal[sizing.WEIGHTS]
 
 
 @h.paramclass
 class SourceParams:
-    kit = h.Param(dtype=str, desc="kit name")
-    weight = h.Param(dtype=int, desc="source weight in LSB (8, 4, 2 or 1)", default=8)
+    kit = h.Param(dtype=KitName, desc="kit name")
+    unit_current = h.Param(dtype=float, desc="one LSB in A")
+    weight = h.Param(dtype=Weight, desc="source weight in LSB", default=sizing.UNARY_WEIGHT)
 
 
 @h.paramclass
 class SwitchParams:
-    kit = h.Param(dtype=str, desc="kit name")
+    kit = h.Param(dtype=KitName, desc="kit name")
+    unit_current = h.Param(dtype=float, desc="one LSB in A")
 
 
 def source_name(weight: int) -> str:
-    return "unit_source" if weight == 8 else f"unit_source_{weight}"
+    return "unit_source" if weight == sizing.UNARY_WEIGHT else f"unit_source_{weight}"
 
 
 def _supplies(module: h.Module) -> None:
@@ -25,9 +31,10 @@ def _supplies(module: h.Module) -> None:
     module.VSS = h.Port(direction=h.PortDir.INOUT, usage=h.Usage.GROUND)
 
 
+@h.generator
 def unit_source(params: SourceParams) -> h.Module:
     kit = kits.load(params.kit)
-    geometry = source_geometry(kit, params.weight)
+    geometry = sizing.source_geometry(kit, params.weight, params.unit_current)
     module = h.Module(name=source_name(params.weight))
     _supplies(module)
     module.VBP = h.Input()
@@ -48,8 +55,10 @@ def unit_source(params: SourceParams) -> h.Module:
     return module
 
 
+@h.generator
 def switch_pair(params: SwitchParams) -> h.Module:
     kit = kits.load(params.kit)
+    sizing.check_unit_current(kit, params.unit_current)
     module = h.Module(name="switch_pair")
     _supplies(module)
     module.D = h.Input()
@@ -64,8 +73,17 @@ def switch_pair(params: SwitchParams) -> h.Module:
     return module
 
 
-def build(kit_name: str) -> dict[str, h.Module]:
-    """Every cell of this release that has a schematic, by cell name."""
-    cells = {source_name(weight): unit_source(SourceParams(kit=kit_name, weight=weight)) for weight in (8, 4, 2, 1)}
-    cells["switch_pair"] = switch_pair(SwitchParams(kit=kit_name))
+def build(config) -> dict[str, h.Module]:
+    """Every cell of the configuration that has a schematic, by cell name."""
+    sizing.check(config, kits.load(config.kit))
+    cells = {}
+    for weight in sizing.weights(config):
+        params = SourceParams(kit=config.kit, unit_current=config.unit_current, weight=weight)
+        cells[source_name(weight)] = unit_source(params)
+    cells["switch_pair"] = switch_pair(SwitchParams(kit=config.kit, unit_current=config.unit_current))
+
+    # Hdl21 suffixes every generated module with a hash of its parameters. A build holds one kit and
+    # one unit current, so the cell name alone is unique, and the layout and signoff use it.
+    for name, module in cells.items():
+        module.name = name
     return cells

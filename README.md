@@ -13,6 +13,8 @@ Two commands do everything:
 | `make` | creates `.venv` (Python 3.11 with pinned `hdl21`, `sky130-hdl21`, `ihp-hdl21`, `klayout`, `jinja2`, `numpy`, `pytest`) and builds the SPICE netlist and GDS of every cell for both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs pytest, then `signoff run` on `signoff/trimdac8_sky130.toml` and `signoff/trimdac8_sg13g2.toml`, the two kits in parallel with one run folder each (`build/signoff/<name>/`) |
 
+The build takes the generator's inputs on its command line, with the trim DAC as the default: `python -m checkercell.build sky130 build/sky130 --bits 8 --split 5:3 --unit-current-na 10 --sequence segmented_antisymmetric`. A value that the kit's sizing does not cover (a unit current other than the characterised 10 nA, or a split whose unary cells are not 8 LSB) is refused before anything is written.
+
 `make characterise` runs the sizing study of the unit source on both kits and rewrites the committed results in `doc/characterisation/` (about 5 minutes, 62 ngspice runs, four at a time). It is not part of CI, but pytest holds the committed results to the current sizes and to hand calculations. `make views` copies freshly built netlists into `views/<kit>/`, which signoff's rebuilt check compares with every build. `.ci/run` installs the system packages it uses, checks that the machine's tools are present, calls `make test` and prints `signoff/pending` and `tests/misses.md`.
 
 ## Tools the project needs
@@ -20,6 +22,16 @@ Two commands do everything:
 These come with the machine and are not installed by the project: `signoff`, ngspice, Magic, Netgen, KLayout, Python 3.11, and the kits `sky130A` and `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
 
 `signoff` is the project's sign-off. It runs the kits' DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at the locked corners and holds every figure against the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The limits files and `signoff/pending` are copies of the project's locked specification and are never loosened.
+
+### Which checks run on each kit
+
+| Check | SKY130 | SG13G2 |
+|---|---|---|
+| DRC | the kit's KLayout deck and Magic's full rules | the kit's KLayout decks |
+| LVS | Magic extraction compared by Netgen | Magic extraction compared by Netgen |
+| Parasitics | Magic, capacitance only (`parasitics = "c"`) | Magic, capacitance only |
+
+The statement of work names the kit's KLayout LVS deck for SG13G2. That deck is not run. `signoff` runs Magic and Netgen for LVS on both kits, and the project writes no runner of its own for a check that signoff makes, so SG13G2 layouts are compared with their schematics through Magic's extraction only.
 
 ## Source tree
 
