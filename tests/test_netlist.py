@@ -122,7 +122,7 @@ def test_weight_of_three_fails_validation():
         cells.SourceParams(kit="sky130", unit_current=LSB, weight=3)
 
 
-@pytest.mark.parametrize("params", [cells.SourceParams, cells.SwitchParams])
+@pytest.mark.parametrize("params", [cells.SourceParams, cells.CellParams])
 def test_unknown_kit_fails_validation(params):
     with pytest.raises(pydantic.ValidationError, match=r"kit\n.*Input should be 'sky130' or 'sg13g2'"):
         params(kit="nokit", unit_current=LSB)
@@ -133,7 +133,7 @@ def test_generators_refuse_an_unstudied_current(kit):
     with pytest.raises(SizingError, match=f"unit current 20 nA has not been characterised on {kit}"):
         cells.unit_source(cells.SourceParams(kit=kit, unit_current=20e-9))
     with pytest.raises(SizingError, match="unit current 5 nA"):
-        cells.switch_pair(cells.SwitchParams(kit=kit, unit_current=5e-9))
+        cells.switch_pair(cells.CellParams(kit=kit, unit_current=5e-9))
 
 
 # CONFIGURATION TO CELL SET

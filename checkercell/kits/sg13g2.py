@@ -24,6 +24,17 @@ UNARY_SOURCE = Device(width=1.0, length=20.0, count=1)
 CASCODE = Device(width=0.5, length=1.0)
 SWITCH = Device(width=0.3, length=0.13)
 
+# DIGITAL
+LOGIC_NMOS = Device(width=0.15, length=0.13)
+LOGIC_PMOS = Device(width=0.15, length=0.13)
+BUFFER_PULL_DOWN = Device(width=0.3, length=0.13)
+BUFFER_PULL_UP = Device(width=0.15, length=2.0)    # weak by its length, sets the slow rise
+
+# BIAS MIRROR
+CASCODE_BIAS = Device(width=0.5, length=30.0, count=1)   # diode on 80 nA for VBC
+BIAS_SINK = Device(width=0.3, length=4.0)           # NMOS mirror that feeds the VBC diode
+DECOUPLING = Device(width=3.0, length=3.0)          # PMOS capacitor on VBP and on VBC
+
 # MISMATCH MODEL
 A_VT_MV_UM = 2.2            # sg13g2_lv_pmos_delvto_mm
 A_BETA_PCT_UM = 0.33        # sg13g2_lv_pmos_factuo_mm
@@ -34,7 +45,6 @@ LENGTH_SIGMA_UM = 0.002     # sg13g2_lv_pmos_dl_mm
 SPICE_STARTUP = "libs.tech/ngspice/.spiceinit"  # loads the PSP OSDI models, needs PDK set
 PMOS_INSTANCE = "nsg13_lv_pmos"                 # PSP device inside the kit's pmos subcircuit
 VDSAT_QUERY = "vdss"
-CASCODE_BIAS = Device(width=0.5, length=30.0, count=1)   # diode on 80 nA for VBC
 
 # PCELLS
 PCELL_LIBRARY = "SG13_dev"

@@ -24,6 +24,17 @@ UNARY_SOURCE = Device(width=1.0, length=16.0, count=2)
 CASCODE = Device(width=1.0, length=1.0)
 SWITCH = Device(width=0.42, length=0.15)
 
+# DIGITAL, L 0.25 UM TO CUT LEAKAGE AT FF AND 125 C
+LOGIC_NMOS = Device(width=0.42, length=0.25)
+LOGIC_PMOS = Device(width=0.42, length=0.25)
+BUFFER_PULL_DOWN = Device(width=0.84, length=0.25)
+BUFFER_PULL_UP = Device(width=0.42, length=4.0)    # weak by its length, sets the slow rise
+
+# BIAS MIRROR
+CASCODE_BIAS = Device(width=0.5, length=16.0, count=2)   # diode on 80 nA for VBC
+BIAS_SINK = Device(width=0.42, length=4.0)          # NMOS mirror that feeds the VBC diode
+DECOUPLING = Device(width=4.0, length=4.0)          # PMOS capacitor on VBP and on VBC
+
 # MISMATCH MODEL
 A_VT_MV_UM = 5.856          # sw_mm_vth0 of pfet_01v8
 A_BETA_PCT_UM = 0.0
@@ -34,7 +45,6 @@ LENGTH_SIGMA_UM = 0.0
 SPICE_STARTUP = "libs.tech/ngspice/spinit"      # copied into each run folder as .spiceinit
 PMOS_INSTANCE = "msky130_fd_pr__pfet_01v8"      # BSIM4 device inside the kit's pfet subcircuit
 VDSAT_QUERY = "vdsat"
-CASCODE_BIAS = Device(width=0.5, length=16.0, count=2)   # diode on 80 nA for VBC
 
 # LAYERS
 LAYERS = {

@@ -3,7 +3,7 @@ from typing import Literal
 import hdl21 as h
 
 from checkercell import kits, sizing
-from checkercell.netlist.devices import pmos
+from checkercell.netlist.devices import nmos, pmos
 
 KitName = Literal[kits.KITS]
 Weight = Literal[sizing.WEIGHTS]
@@ -17,9 +17,16 @@ class SourceParams:
 
 
 @h.paramclass
-class SwitchParams:
+class CellParams:
     kit = h.Param(dtype=KitName, desc="kit name")
     unit_current = h.Param(dtype=float, desc="one LSB in A")
+
+
+@h.paramclass
+class LsbParams:
+    kit = h.Param(dtype=KitName, desc="kit name")
+    unit_current = h.Param(dtype=float, desc="one LSB in A")
+    binary_bits = h.Param(dtype=Literal[1, 2, 3], desc="binary bits below the unary cells", default=3)
 
 
 def source_name(weight: int) -> str:
@@ -56,7 +63,7 @@ def unit_source(params: SourceParams) -> h.Module:
 
 
 @h.generator
-def switch_pair(params: SwitchParams) -> h.Module:
+def switch_pair(params: CellParams) -> h.Module:
     kit = kits.load(params.kit)
     sizing.check_unit_current(kit, params.unit_current)
     module = h.Module(name="switch_pair")
@@ -73,6 +80,166 @@ def switch_pair(params: SwitchParams) -> h.Module:
     return module
 
 
+def _stack(module: h.Module, device, prefix: str, top, bottom, gate, bulk, count: int) -> None:
+    """Equal devices in series from top to bottom, all on one gate."""
+    upper = top
+    for index in range(count):
+        lower = bottom if index == count - 1 else module.add(h.Signal(name=f"{prefix}{index}"))
+        module.add(device(d=lower, g=gate, s=upper, b=bulk), name=f"m{prefix}{index}")
+        upper = lower
+
+
+@h.generator
+def switch_buffer(params: CellParams) -> h.Module:
+    """Inverter with a strong pull-down and a pull-up made weak by its length: the switch gate falls
+    fast and rises slowly, so the new switch is on before the old one is off."""
+    kit = kits.load(params.kit)
+    module = h.Module(name="switch_buffer")
+    _supplies(module)
+    module.A = h.Input()
+    module.Y = h.Output()
+    up, down = kit.BUFFER_PULL_UP, kit.BUFFER_PULL_DOWN
+    module.mup = pmos(kit, up.width, up.length)(d=module.Y, g=module.A, s=module.VDD, b=module.VDD)
+    module.mdown = nmos(kit, down.width, down.length)(d=module.Y, g=module.A, s=module.VSS, b=module.VSS)
+    return module
+
+
+@h.generator
+def local_latch(params: CellParams) -> h.Module:
+    """Static latch of clocked inverters, transparent while CLK is high. QB is the storage node."""
+    kit = kits.load(params.kit)
+    module = h.Module(name="local_latch")
+    _supplies(module)
+    module.CLK = h.Input()
+    module.DIN = h.Input()
+    module.Q = h.Output()
+    module.QB = h.Output()
+    module.CLKB = h.Signal()
+    p = pmos(kit, kit.LOGIC_PMOS.width, kit.LOGIC_PMOS.length)
+    n = nmos(kit, kit.LOGIC_NMOS.width, kit.LOGIC_NMOS.length)
+    vdd, vss = module.VDD, module.VSS
+
+    # CLOCK INVERTER
+    module.mpclk = p(d=module.CLKB, g=module.CLK, s=vdd, b=vdd)
+    module.mnclk = n(d=module.CLKB, g=module.CLK, s=vss, b=vss)
+
+    # INPUT STAGE, ON WHILE CLK IS HIGH
+    module.pin = module.add(h.Signal(name="pin"))
+    module.nin = module.add(h.Signal(name="nin"))
+    module.mpin = p(d=module.pin, g=module.DIN, s=vdd, b=vdd)
+    module.mpinclk = p(d=module.QB, g=module.CLKB, s=module.pin, b=vdd)
+    module.mninclk = n(d=module.QB, g=module.CLK, s=module.nin, b=vss)
+    module.mnin = n(d=module.nin, g=module.DIN, s=vss, b=vss)
+
+    # OUTPUT INVERTER
+    module.mpout = p(d=module.Q, g=module.QB, s=vdd, b=vdd)
+    module.mnout = n(d=module.Q, g=module.QB, s=vss, b=vss)
+
+    # FEEDBACK STAGE, ON WHILE CLK IS LOW
+    module.pfb = module.add(h.Signal(name="pfb"))
+    module.nfb = module.add(h.Signal(name="nfb"))
+    module.mpfb = p(d=module.pfb, g=module.Q, s=vdd, b=vdd)
+    module.mpfbclk = p(d=module.QB, g=module.CLK, s=module.pfb, b=vdd)
+    module.mnfbclk = n(d=module.QB, g=module.CLKB, s=module.nfb, b=vss)
+    module.mnfb = n(d=module.nfb, g=module.Q, s=vss, b=vss)
+    return module
+
+
+def _steering(module: h.Module, params: CellParams, suffix: str, data, node_d) -> None:
+    """Latch, both buffers and the switch pair of one cell. A set bit steers the current to IOUT."""
+    latch, buffer, pair = local_latch(params), switch_buffer(params), switch_pair(params)
+    q = module.add(h.Signal(name=f"Q{suffix}"))
+    qb = module.add(h.Signal(name=f"QB{suffix}"))
+    sw = module.add(h.Signal(name=f"SW{suffix}"))
+    swb = module.add(h.Signal(name=f"SWB{suffix}"))
+    supplies = dict(VDD=module.VDD, VSS=module.VSS)
+    module.add(latch(CLK=module.CLK, DIN=data, Q=q, QB=qb, **supplies), name=f"latch{suffix}")
+    module.add(buffer(A=q, Y=sw, **supplies), name=f"buf{suffix}")
+    module.add(buffer(A=qb, Y=swb, **supplies), name=f"bufb{suffix}")
+    module.add(pair(D=node_d, SW=sw, SWB=swb, IOUT=module.IOUT, IOUTB=module.IOUTB, **supplies),
+               name=f"pair{suffix}")
+
+
+@h.generator
+def current_cell(params: CellParams) -> h.Module:
+    """One unary slot: the 8-LSB source, its switch pair, two buffers and the local latch."""
+    module = h.Module(name="current_cell")
+    _supplies(module)
+    module.VBP = h.Input()
+    module.VBC = h.Input()
+    module.CLK = h.Input()
+    module.DIN = h.Input()
+    module.IOUT = h.Output()
+    module.IOUTB = h.Output()
+    module.D = h.Signal()
+
+    source = unit_source(SourceParams(kit=params.kit, unit_current=params.unit_current))
+    module.src = source(VDD=module.VDD, VSS=module.VSS, VBP=module.VBP, VBC=module.VBC, D=module.D)
+    _steering(module, params, "", module.DIN, module.D)
+    return module
+
+
+@h.generator
+def lsb_cell(params: LsbParams) -> h.Module:
+    """Steering of the binary cells. Their sources are pieces in the matrix, so node D of each comes
+    in through a port (D1, D2, D4) and its data bit through DIN1, DIN2, DIN4."""
+    module = h.Module(name="lsb_cell")
+    _supplies(module)
+    module.CLK = h.Input()
+    weights = [2 ** bit for bit in range(params.binary_bits)]
+    for weight in weights:
+        module.add(h.Input(name=f"DIN{weight}"))
+    for weight in weights:
+        module.add(h.Inout(name=f"D{weight}"))
+    module.IOUT = h.Output()
+    module.IOUTB = h.Output()
+
+    cell = CellParams(kit=params.kit, unit_current=params.unit_current)
+    for weight in weights:
+        _steering(module, cell, str(weight), module.get(f"DIN{weight}"), module.get(f"D{weight}"))
+    return module
+
+
+@h.generator
+def bias_mirror(params: CellParams) -> h.Module:
+    """I_REF into a diode-connected unary source, whose gate line is IREF itself, and a copy of I_REF
+    through an NMOS mirror into the diode that sets VBC.
+
+    The copy branch has no cascode, so it conducts whatever VBC is: a VBC stuck high turns the
+    reference cascode off, IREF falls, the copy turns on harder and pulls VBC down. No state with
+    zero current remains while the user sinks I_REF.
+    """
+    kit = kits.load(params.kit)
+    module = h.Module(name="bias_mirror")
+    _supplies(module)
+    module.IREF = h.Inout()
+    module.VBC = h.Output()
+    module.VBN = h.Signal()
+    vdd, vss = module.VDD, module.VSS
+    unary = sizing.source_geometry(kit, sizing.UNARY_WEIGHT, params.unit_current)
+    segment = pmos(kit, unary.source.width, unary.source.length)
+
+    # REFERENCE, A UNARY SOURCE WITH ITS DRAIN ON ITS GATE
+    source = unit_source(SourceParams(kit=params.kit, unit_current=params.unit_current))
+    module.ref = source(VDD=vdd, VSS=vss, VBP=module.IREF, VBC=module.VBC, D=module.IREF)
+
+    # COPY INTO THE NMOS DIODE
+    sink = nmos(kit, kit.BIAS_SINK.width, kit.BIAS_SINK.length)
+    _stack(module, segment, "copy", vdd, module.VBN, module.IREF, vdd, unary.source.count)
+    module.mndiode = sink(d=module.VBN, g=module.VBN, s=vss, b=vss)
+
+    # VBC DIODE ON THE MIRRORED CURRENT
+    diode = pmos(kit, kit.CASCODE_BIAS.width, kit.CASCODE_BIAS.length)
+    _stack(module, diode, "vbc", vdd, module.VBC, module.VBC, vdd, kit.CASCODE_BIAS.count)
+    module.mnsink = sink(d=module.VBC, g=module.VBN, s=vss, b=vss)
+
+    # DECOUPLING, PMOS CAPACITORS TO VDD
+    capacitor = pmos(kit, kit.DECOUPLING.width, kit.DECOUPLING.length)
+    module.mcapbp = capacitor(d=vdd, g=module.IREF, s=vdd, b=vdd)
+    module.mcapbc = capacitor(d=vdd, g=module.VBC, s=vdd, b=vdd)
+    return module
+
+
 def build(config) -> dict[str, h.Module]:
     """Every cell of the configuration that has a schematic, by cell name."""
     sizing.check(config, kits.load(config.kit))
@@ -80,7 +247,14 @@ def build(config) -> dict[str, h.Module]:
     for weight in sizing.weights(config):
         params = SourceParams(kit=config.kit, unit_current=config.unit_current, weight=weight)
         cells[source_name(weight)] = unit_source(params)
-    cells["switch_pair"] = switch_pair(SwitchParams(kit=config.kit, unit_current=config.unit_current))
+    cell = CellParams(kit=config.kit, unit_current=config.unit_current)
+    cells["switch_pair"] = switch_pair(cell)
+    cells["switch_buffer"] = switch_buffer(cell)
+    cells["local_latch"] = local_latch(cell)
+    cells["current_cell"] = current_cell(cell)
+    cells["lsb_cell"] = lsb_cell(LsbParams(kit=config.kit, unit_current=config.unit_current,
+                                           binary_bits=config.binary_bits))
+    cells["bias_mirror"] = bias_mirror(cell)
 
     # Hdl21 suffixes every generated module with a hash of its parameters. A build holds one kit and
     # one unit current, so the cell name alone is unique, and the layout and signoff use it.

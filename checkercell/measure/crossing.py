@@ -1,0 +1,135 @@
+"""Crossing margin of a switch pair: python -m checkercell.measure.crossing [--weights 1 2 4] [--folder DIR]."""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+PASSED_FRACTION = 0.99      # of the current with both gates at 0 V
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path: Path) -> dict[str, list[float]]:
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path} has no header of vector names")
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"{path} names a vector twice")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names) or not all(_is_number(field) for field in fields):
+            raise MeasureError(f"{path} line {number} is not {len(names)} numbers: {' '.join(fields)}")
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return columns
+
+
+def _is_number(text: str) -> bool:
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def crossings(time: list[float], first: list[float], second: list[float]) -> list[tuple[float, float, str]]:
+    """Every point where the two waveforms cross, as (time, voltage, direction of the first)."""
+    found = []
+    for index in range(len(time) - 1):
+        before = first[index] - second[index]
+        after = first[index + 1] - second[index + 1]
+        if before > 0 >= after or before < 0 <= after:
+            share = before / (before - after)
+            voltage = first[index] + share * (first[index + 1] - first[index])
+            moment = time[index] + share * (time[index + 1] - time[index])
+            found.append((moment, voltage, "fall" if before > 0 else "rise"))
+    return found
+
+
+def crossing_voltage(table: dict[str, list[float]]) -> float:
+    """The higher crossing voltage of the two directions. Both must occur."""
+    if len(table) != 3:
+        raise MeasureError(f"expected time and two gate voltages, got {', '.join(table)}")
+    time, first, second = table.values()
+    found = crossings(time, first, second)
+    worst = {}
+    for _, voltage, direction in found:
+        worst[direction] = max(voltage, worst.get(direction, -math.inf))
+    for direction in ("fall", "rise"):
+        if direction not in worst:
+            raise MeasureError(f"the switch gates never cross with the first gate on its {direction}")
+    return max(worst.values())
+
+
+def gate_limit(table: dict[str, list[float]]) -> float:
+    """Highest common gate voltage at which the pair still passes the given share of its current."""
+    if len(table) < 2:
+        raise MeasureError(f"expected the gate sweep and at least one current, got {', '.join(table)}")
+    gate, *currents = table.values()
+    if gate[0] != 0.0 or any(later <= earlier for earlier, later in zip(gate, gate[1:])):
+        raise MeasureError("the gate sweep must rise from 0 V")
+    total = [sum(values) for values in zip(*currents)]
+    if not total[0] > 0:
+        raise MeasureError(f"the pair passes {total[0]:g} A with both gates at 0 V")
+    threshold = PASSED_FRACTION * total[0]
+    last = max(index for index, value in enumerate(total) if value >= threshold)
+    if last == len(total) - 1:
+        return gate[last]
+    share = (total[last] - threshold) / (total[last] - total[last + 1])
+    return gate[last] + share * (gate[last + 1] - gate[last])
+
+
+def margin_mv(limit: float, cross: float) -> float:
+    return 1000.0 * (limit - cross)
+
+
+def measure(folder: Path, suffix: str = "") -> dict[str, float]:
+    cross = crossing_voltage(read_table(folder / f"crossing_tran{suffix}.txt"))
+    limit = gate_limit(read_table(folder / f"crossing_dc{suffix}.txt"))
+    return {"vcross_v": cross, "vlimit_v": limit, "margin_mv": margin_mv(limit, cross)}
+
+
+def worst(figures: dict[str, dict[str, float]]) -> str:
+    """The key whose margin is least."""
+    if not figures:
+        raise MeasureError("no cell was measured")
+    return min(figures, key=lambda key: figures[key]["margin_mv"])
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m checkercell.measure.crossing")
+    parser.add_argument("--weights", nargs="+", type=int, help="binary cells, read from files with the weight as suffix")
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    args = parser.parse_args(argv)
+    if args.folder is None:
+        print("error: no run folder, set SIGNOFF_DIR or --folder", file=sys.stderr)
+        return 2
+    try:
+        if not args.weights:
+            figures = measure(args.folder)
+        else:
+            by_weight = {weight: measure(args.folder, f"_{weight}") for weight in args.weights}
+            for weight, values in by_weight.items():
+                for name, value in values.items():
+                    print(f"{name.replace('_', f'_{weight}_', 1)} = {value:.6g}")
+            figures = by_weight[worst(by_weight)]
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
