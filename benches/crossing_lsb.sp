@@ -1,6 +1,6 @@
 Crossing point of the switch gates of the 1-, 2- and 4-LSB cells against the gate limits of their pairs
 * lsb_cell steers three binary sources placed here as they are in the matrix. All three data bits
-* toggle together on the falling CLK edge. A second source of each weight and a pair with both gates
+* toggle together on the falling CLK edge, with a 200 ns CLK period as in the crossing bench. A second source of each weight and a pair with both gates
 * on one swept source give each cell's limit. checkercell.measure.crossing prints every weight and
 * the worst of them.
 
@@ -10,8 +10,8 @@ iref iref 0 80n
 xbias vdd 0 iref vbc bias_mirror
 
 * CLOCKED CELLS
-vclk clk 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
-vdin din 0 pulse(0 {vdd} 752n 2n 2n 998n 2u)
+vclk clk 0 pulse(0 {vdd} 50n 2n 2n 98n 200n)
+vdin din 0 pulse(0 {vdd} 152n 2n 2n 198n 400n)
 xsource1 vdd 0 iref vbc d1 unit_source_1
 xsource2 vdd 0 iref vbc d2 unit_source_2
 xsource4 vdd 0 iref vbc d4 unit_source_4
@@ -32,13 +32,15 @@ xlimitpair4 vdd 0 dlimit4 gate gate olimit4 olimit4 switch_pair
 volimit4 olimit4 0 0
 
 .control
+* 5 mV steps: each sweep point is slow under the kit's hsa compatibility mode, and the measurement
+* interpolates between points.
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2.6u 1u
+tran 0.05n 520n 200n
 wrdata crossing_tran_1.txt v(xdut.sw1) v(xdut.swb1)
 wrdata crossing_tran_2.txt v(xdut.sw2) v(xdut.swb2)
 wrdata crossing_tran_4.txt v(xdut.sw4) v(xdut.swb4)
-dc vgate 0 $&supply 1m
+dc vgate 0 $&supply 5m
 wrdata crossing_dc_1.txt i(volimit1)
 wrdata crossing_dc_2.txt i(volimit2)
 wrdata crossing_dc_4.txt i(volimit4)

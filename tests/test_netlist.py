@@ -204,3 +204,129 @@ def test_build_default_netlists_equal_views(tmp_path, kit):
     assert build.main([kit, str(tmp_path), "--netlist-only"]) == 0
     for path in (VIEWS / kit).glob("*.spice"):
         assert (tmp_path / "netlist" / path.name).read_text() == path.read_text(), path.name
+
+
+# STEERING AND BIAS CELLS
+PORTS = {
+    "switch_buffer": "VDD VSS A Y",
+    "local_latch": "VDD VSS CLK DIN Q QB",
+    "current_cell": "VDD VSS VBP VBC CLK DIN IOUT IOUTB",
+    "lsb_cell": "VDD VSS CLK DIN1 DIN2 DIN4 D1 D2 D4 IOUT IOUTB",
+    "bias_mirror": "VDD VSS IREF VBC",
+}
+# Devices after flattening, written out: source stack and cascode, pair, latch of 12, two buffers.
+DEVICES = {
+    "sky130": {"switch_buffer": 2, "local_latch": 12, "current_cell": 21, "lsb_cell": 54, "bias_mirror": 17},
+    "sg13g2": {"switch_buffer": 2, "local_latch": 12, "current_cell": 20, "lsb_cell": 54, "bias_mirror": 8},
+}
+
+
+def subcircuits(text: str) -> dict[str, list[tuple[str, list[str], str]]]:
+    """Each subcircuit's instances as (name, nodes, model or subcircuit)."""
+    found = {}
+    for block in re.findall(r"\.SUBCKT (\w+)\n(.*?)\.ENDS", text, re.S):
+        name, body = block
+        instances = []
+        for chunk in re.split(r"\n(?=x)", body):
+            lines = [line[1:].strip() if line.startswith("+") else line.strip() for line in chunk.splitlines()]
+            lines = [line for line in lines if line and not line.startswith("*")]
+            if lines and lines[0].startswith("x"):
+                instances.append((lines[0], lines[1].split(), lines[2]))
+        found[name] = instances
+    return found
+
+
+def device_count(table: dict, name: str) -> int:
+    return sum(device_count(table, model) if model in table else 1 for _, _, model in table[name])
+
+
+@pytest.fixture(scope="module", params=kits.KITS)
+def built(request):
+    modules = cells.build(DacConfig(kit=request.param, **TRIMDAC8))
+    return request.param, {name: export.spice_text(module) for name, module in modules.items()}
+
+
+def test_cell_set_of_the_default_configuration(built):
+    kit, texts = built
+    assert sorted(texts) == sorted(["unit_source", "unit_source_4", "unit_source_2", "unit_source_1", "switch_pair",
+                                    *PORTS])
+
+
+@pytest.mark.parametrize("name", PORTS)
+def test_ports_and_device_counts(built, name):
+    kit, texts = built
+    assert f".SUBCKT {name}\n+ {PORTS[name]} \n" in texts[name]
+    assert device_count(subcircuits(texts[name]), name) == DEVICES[kit][name]
+
+
+def test_buffer_is_strong_down_weak_up(built):
+    kit, texts = built
+    module = kits.load(kit)
+    devices = {device["name"]: device for device in parse_devices(texts["switch_buffer"])}
+    up, down = devices["xmup"], devices["xmdown"]
+    assert up["nodes"] == ["Y", "A", "VDD", "VDD"] and up["model"] == DEVICE[kit]
+    assert down["nodes"] == ["Y", "A", "VSS", "VSS"] and down["model"] != DEVICE[kit]
+    assert to_um(up["l"], kit) == pytest.approx(module.BUFFER_PULL_UP.length)
+    assert to_um(down["w"], kit) == pytest.approx(module.BUFFER_PULL_DOWN.width)
+    # strength as W / L: the pull-down is many times the pull-up
+    strength = lambda device: to_um(device["w"], kit) / to_um(device["l"], kit)
+    assert strength(down) > 10 * strength(up)
+
+
+def test_set_bit_steers_to_iout(built):
+    # Q high drives SW low through the inverting buffer, and SW is the gate of the switch to IOUT.
+    kit, texts = built
+    table = subcircuits(texts["current_cell"])
+    instances = {name: (nodes, model) for name, nodes, model in table["current_cell"]}
+    assert instances["xlatch"] == (["VDD", "VSS", "CLK", "DIN", "Q", "QB"], "local_latch")
+    assert instances["xbuf"] == (["VDD", "VSS", "Q", "SW"], "switch_buffer")
+    assert instances["xbufb"] == (["VDD", "VSS", "QB", "SWB"], "switch_buffer")
+    assert instances["xpair"] == (["VDD", "VSS", "D", "SW", "SWB", "IOUT", "IOUTB"], "switch_pair")
+    assert instances["xsrc"] == (["VDD", "VSS", "VBP", "VBC", "D"], "unit_source")
+    latch = {name: nodes for name, nodes, _ in table["local_latch"]}
+    assert latch["xmpout"][:3] == ["Q", "QB", "VDD"] and latch["xmnout"][:3] == ["Q", "QB", "VSS"]
+
+
+def test_latch_is_transparent_while_clk_is_high(built):
+    # the input stage conducts with CLK high (NMOS gate CLK, PMOS gate CLKB), the feedback with CLK low
+    kit, texts = built
+    latch = {name: nodes for name, nodes, _ in subcircuits(texts["local_latch"])["local_latch"]}
+    assert latch["xmninclk"][1] == "CLK" and latch["xmpinclk"][1] == "CLKB"
+    assert latch["xmnfbclk"][1] == "CLKB" and latch["xmpfbclk"][1] == "CLK"
+    assert latch["xmnclk"][:2] == ["CLKB", "CLK"]
+
+
+def test_lsb_cell_takes_each_binary_node_d(built):
+    kit, texts = built
+    table = subcircuits(texts["lsb_cell"])
+    pairs = {name: nodes for name, nodes, model in table["lsb_cell"] if model == "switch_pair"}
+    assert pairs == {f"xpair{weight}": ["VDD", "VSS", f"D{weight}", f"SW{weight}", f"SWB{weight}", "IOUT", "IOUTB"]
+                     for weight in (1, 2, 4)}
+
+
+def test_bias_mirror_reference_and_cascode_branch(built):
+    kit, texts = built
+    module = kits.load(kit)
+    table = subcircuits(texts["bias_mirror"])
+    instances = {name: (nodes, model) for name, nodes, model in table["bias_mirror"]}
+    # the reference is a unary source with drain and gate on IREF
+    assert instances["xref"] == (["VDD", "VSS", "IREF", "VBC", "IREF"], "unit_source")
+    # the copy has no cascode, so it conducts whatever VBC does
+    copy = [nodes for name, (nodes, _) in instances.items() if name.startswith("xmcopy")]
+    assert len(copy) == module.UNARY_SOURCE.count and copy[-1][0] == "VBN" and all(n[1] == "IREF" for n in copy)
+    assert instances["xmndiode"][0] == ["VBN", "VBN", "VSS", "VSS"]
+    assert instances["xmnsink"][0] == ["VBC", "VBN", "VSS", "VSS"]
+    diode = [nodes for name, (nodes, _) in instances.items() if name.startswith("xmvbc")]
+    assert len(diode) == module.CASCODE_BIAS.count and diode[-1][0] == "VBC" and all(n[1] == "VBC" for n in diode)
+    assert instances["xmcapbp"][0] == ["VDD", "IREF", "VDD", "VDD"]
+    assert instances["xmcapbc"][0] == ["VDD", "VBC", "VDD", "VDD"]
+    dummies = {name: nodes for name, (nodes, model) in instances.items() if name.startswith("xdummy")}
+    if module.DUMMIES_SHORTED:
+        assert dummies == {}
+    else:
+        assert dummies == {f"xdummy{side}": ["VDD", "VSS", "VDD", "VDD", "VDD"] for side in ("left", "right")}
+
+
+def test_unknown_binary_split_fails_validation():
+    with pytest.raises(pydantic.ValidationError, match="binary_bits"):
+        cells.LsbParams(kit="sky130", unit_current=LSB, binary_bits=4)

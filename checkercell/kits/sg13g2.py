@@ -34,6 +34,7 @@ BUFFER_PULL_UP = Device(width=0.15, length=2.0)    # weak by its length, sets th
 CASCODE_BIAS = Device(width=0.5, length=30.0, count=1)   # diode on 80 nA for VBC
 BIAS_SINK = Device(width=0.3, length=4.0)           # NMOS mirror that feeds the VBC diode
 DECOUPLING = Device(width=3.0, length=3.0)          # PMOS capacitor on VBP and on VBC
+DUMMIES_SHORTED = True     # every node of a dummy source is tied to VDD
 
 # MISMATCH MODEL
 A_VT_MV_UM = 2.2            # sg13g2_lv_pmos_delvto_mm
@@ -82,9 +83,23 @@ RULES = {
     "M1.c1": 0.05,
     "M1.d": 0.09,           # um2
     "NW.f": 0.24,
+    "NW.c": 0.31,
     "pSD.b": 0.31,
     "pSD.d1": 0.03,
     "NBL.a": 1.0,
     "NBL.f": 0.5,
+    "NBL.e": 1.0,
+    "NW.d": 0.31,
+    "pSD.d": 0.18,
+    "pSD.j": 0.3,
+    "M2.a": 0.2,
+    "M2.b": 0.21,
+    "M2.c": 0.005,
+    "M2.c1": 0.05,
+    "M2.d": 0.144,          # um2
+    "V1.a": 0.19,
+    "V1.b": 0.22,
+    "V1.c": 0.01,
+    "V1.c1": 0.05,
     "LU.a": 20.0,
 }

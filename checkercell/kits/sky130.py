@@ -34,6 +34,7 @@ BUFFER_PULL_UP = Device(width=0.42, length=4.0)    # weak by its length, sets th
 CASCODE_BIAS = Device(width=0.5, length=16.0, count=2)   # diode on 80 nA for VBC
 BIAS_SINK = Device(width=0.42, length=4.0)          # NMOS mirror that feeds the VBC diode
 DECOUPLING = Device(width=4.0, length=4.0)          # PMOS capacitor on VBP and on VBC
+DUMMIES_SHORTED = False     # series segments leave inner nodes no contact reaches
 
 # MISMATCH MODEL
 A_VT_MV_UM = 5.856          # sw_mm_vth0 of pfet_01v8
@@ -96,6 +97,7 @@ RULES = {
     "npc.licon_enclosure": 0.1,         # NPC grown around poly contacts by Magic
     "implant.enclosure": 0.125,         # nsd.5a, psd.5a, grown around active by Magic
     "implant.space": 0.38,              # nsdm.1, psdm.1
+    "li.width": 0.17,                   # li.1
     "li.space": 0.17,                   # li.3
     "li.licon_enclosure_end": 0.08,     # li.5
     "li.area": 0.0561,                  # li.6
@@ -105,4 +107,13 @@ RULES = {
     "met1.mcon_enclosure": 0.03,        # m1.4
     "met1.mcon_enclosure_end": 0.06,    # m1.5
     "met1.area": 0.083,                 # m1.6
+    "nwell.ndiff_space": 0.34,          # diff/tap.9
+    "poly.width": 0.15,                 # poly.1a
+    "via.size": 0.15,                   # via.1a
+    "via.space": 0.17,                  # via.2
+    "met1.via_enclosure_end": 0.085,    # via.5a
+    "met2.width": 0.14,                 # m2.1
+    "met2.space": 0.14,                 # m2.2
+    "met2.via_enclosure_end": 0.085,    # m2.5
+    "met2.area": 0.0676,                # m2.6
 }

@@ -3,10 +3,18 @@ import importlib
 import klayout.db as db
 
 
+PARTS = {
+    "sky130": ("sky130", "sky130_bias"),
+    "sg13g2": ("sg13g2", "sg13g2_steering", "sg13g2_bias"),
+}
+
+
 def draw(config) -> dict[str, tuple[db.Layout, db.Cell]]:
     """Every drawn cell of the configuration, each in a layout of its own, by cell name."""
-    module = importlib.import_module(f"checkercell.layout.{config.kit}")
-    return module.draw_all(config)
+    drawn = {}
+    for part in PARTS[config.kit]:
+        drawn.update(importlib.import_module(f"checkercell.layout.{part}").draw_all(config))
+    return drawn
 
 
 def write(layout: db.Layout, cell: db.Cell, path) -> None:

@@ -223,6 +223,13 @@ def bias_mirror(params: CellParams) -> h.Module:
     source = unit_source(SourceParams(kit=params.kit, unit_current=params.unit_current))
     module.ref = source(VDD=vdd, VSS=vss, VBP=module.IREF, VBC=module.VBC, D=module.IREF)
 
+    # DUMMIES BESIDE THE REFERENCE
+    # Signoff's LVS drops a dummy only when every terminal of every device is on one net. Where the
+    # kit's source stack has inner nodes that no contact reaches, the dummies stay in the schematic.
+    if not kit.DUMMIES_SHORTED:
+        for side in ("left", "right"):
+            module.add(source(VDD=vdd, VSS=vss, VBP=vdd, VBC=vdd, D=vdd), name=f"dummy{side}")
+
     # COPY INTO THE NMOS DIODE
     sink = nmos(kit, kit.BIAS_SINK.width, kit.BIAS_SINK.length)
     _stack(module, segment, "copy", vdd, module.VBN, module.IREF, vdd, unary.source.count)
