@@ -179,3 +179,45 @@ def port(sketch: Sketch, name: str, met1: db.Box) -> None:
 def boundary(sketch: Sketch) -> db.Box:
     """The prBoundary around every drawn shape."""
     return sketch.box("boundary", sketch.cell.bbox())
+
+
+# STRIPS
+def strip_contact(sketch: Sketch, strip: db.Box, centre: int) -> db.Box:
+    """A column of licons across a horizontal diffusion strip at x = centre; returns the li."""
+    size, side = rule("licon.size"), rule("licon.diff_enclosure")
+    left = on_grid(centre - size // 2)
+    return diffusion_contact(sketch, db.Box(left, strip.bottom + side, left + size, strip.top - side), "y")
+
+
+def gate_contact(sketch: Sketch, centre: db.Point) -> db.Box:
+    """A poly licon centred on centre with li running along x; returns the li. The caller draws the NPC."""
+    size = rule("licon.size")
+    cut = poly_contact(sketch, on_grid(centre.x - size // 2), on_grid(centre.y - size // 2), "x")
+    return li_over(sketch, cut, "x")
+
+
+# METAL
+def mcon_at(sketch: Sketch, centre: db.Point, axis: str) -> db.Box:
+    """One mcon centred on centre, on li drawn by the caller, and its metal 1 pad; returns the pad."""
+    size = rule("mcon.size")
+    left, bottom = on_grid(centre.x - size // 2), on_grid(centre.y - size // 2)
+    return met1_over(sketch, sketch.rect("mcon", left, bottom, left + size, bottom + size), axis)
+
+
+def via_at(sketch: Sketch, centre: db.Point) -> tuple[db.Box, db.Box]:
+    """One via centred on centre with square metal 1 and metal 2 pads; returns both pads."""
+    size = rule("via.size")
+    left, bottom = on_grid(centre.x - size // 2), on_grid(centre.y - size // 2)
+    cut = sketch.rect("via", left, bottom, left + size, bottom + size)
+    lower = grow(cut, rule("met1.via_enclosure_end"), rule("met1.via_enclosure_end"))
+    upper = grow(cut, rule("met2.via_enclosure_end"), rule("met2.via_enclosure_end"))
+    return (sketch.box("met1", with_area(lower, "x", area_rule("met1.area"))),
+            sketch.box("met2", with_area(upper, "x", area_rule("met2.area"))))
+
+
+def wire(sketch: Sketch, layer: str, start: db.Point, end: db.Point, width: int) -> db.Box:
+    """A straight wire of width from start to end, which share x or y, its ends grown by half the width."""
+    half = width // 2
+    box = db.Box(min(start.x, end.x) - half, min(start.y, end.y) - half,
+                 max(start.x, end.x) + half, max(start.y, end.y) + half)
+    return sketch.box(layer, box)
