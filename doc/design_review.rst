@@ -34,7 +34,7 @@ First review
      - A fault added before its target row passes cannot turn a pass into a fail, so the faults check fails and the verdict is FAIL.
      - medium
      - A fault is added to a kit's configuration in the same change that makes its target pass on that kit, and its pending row stands until then.
-     - the landing of each fault (issues 11, 12, 13 and 15)
+     - the landing of each fault: ``break_before_make`` came in with ``crossing_margin`` met on both kits (issue 11); the others come with issues 12, 13 and 15
    * - 5
      - Node D of the on cells and the long IOUT tracks put about 360 fF on IOUT, which gives about 610 ns of settling against 500 ns.
      - medium
@@ -84,7 +84,7 @@ A second reading of the plan and the specification gave three more cases, and ea
      - The binary cells have their own buffer sizing, but the crossing row binds only ``current_cell``. A 1-LSB driver that breaks before it makes at ``slow_hot`` would only be printed, and no other binding row sees it, since settling steps between codes 64 and 192 move unary cells only.
      - medium
      - The crossing bench also runs on ``lsb_cell``, each of its 1-, 2- and 4-LSB cells with its own source weight, and a binding row holds the worst of them to the same margin at every corner.
-     - not built yet: ``lsb_cell`` and the own row ``crossing_margin_lsb`` of both configurations (issue 11); the row stands in pending until it passes
+     - the own row ``crossing_margin_lsb`` of both configurations, met at all three corners on both kits, least margin 304 mV on SG13G2 at ``slow_hot`` (``doc/current_cell.md``)
    * - 3
      - The 40 mismatch samples bind only at ``tt``. With the same seeds, the current mismatch of the SKY130 unary source is 20% larger at ``fast_cold`` than at ``tt`` (0.838% against 0.699% of one source over 200 pairs, ``make characterise``), and 10% larger on SG13G2, so a sample at 0.45 LSB of DNL at ``tt`` can exceed 0.5 LSB at ``fast_cold`` unseen.
      - medium

@@ -37,7 +37,7 @@ The statement of work names the kit's KLayout LVS deck for SG13G2. That deck is 
 
 | Path | Contents |
 |---|---|
-| `checkercell/` | the package: `config.py` (inputs), `sizing.py`, `kits/`, `netlist/` (Hdl21 generators), `layout/` (klayout.db cells), `build.py` |
+| `checkercell/` | the package: `config.py` (inputs), `sizing.py`, `kits/`, `netlist/` (Hdl21 generators), `layout/` (klayout.db cells), `measure/` (figures from bench waveforms), `build.py` |
 | `benches/` | ngspice decks |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `views/<kit>/` | committed small views |
@@ -51,4 +51,5 @@ GDS, waveforms and extraction output are built by make and never committed.
 | Note | Contents |
 |---|---|
 | `doc/unit_source.md` | sizing of the cascoded unit source of every weight on both kits, with mismatch, overdrive, compliance and drift at the corners |
+| `doc/current_cell.md` | the switch buffer, latch, unary and binary steering cells and the bias mirror on both kits, with the crossing margins, the start-up of the bias and the break_before_make fault |
 | `doc/design_review.rst` | the failing cases found in the reviews of the plan, their fixes and what covers them |
