@@ -261,6 +261,32 @@ def cover(drawing: Drawing, key: str, devices: list[Device]) -> db.Box:
     return drawing.draw(key, extent)
 
 
+# SOURCE STACKS
+def source_columns(drawing: Drawing, params: dict[str, str], count: int, left: int) -> tuple[list[Device], list[db.Box]]:
+    """count upright PMOS columns side by side from left, each with its gate contact on the east."""
+    columns, pads = [], []
+    for _ in range(count):
+        column = drawing.place("pmos", params, db.Trans.R90, "activ", db.Point(left, 0))
+        columns.append(column)
+        pads.append(gate_contact(drawing, column, EAST, EAST))
+        endcap = column.box("activ").left - column.box("gatpoly").left
+        left = drawing.reach("gatpoly", EAST) + _rule("Gat.b") + endcap
+    return columns, pads
+
+
+def series(drawing: Drawing, columns: list[Device]) -> tuple[db.Box, db.Box]:
+    """Joins the columns in series on Metal1, alternating in direction so that the last one ends at the
+    bottom, and returns the free contacts of the first and of the last column."""
+    vdd_at_top = len(columns) % 2 == 1
+    ends = []
+    for index, column in enumerate(columns):
+        bottom, top = column.contacts()
+        ends.append((top, bottom) if vdd_at_top == (index % 2 == 0) else (bottom, top))
+    for (_, leaving), (entering, _) in zip(ends, ends[1:]):
+        drawing.draw("metal1", leaving + entering)
+    return ends[0][0], ends[-1][1]
+
+
 # CELLS
 def ntap_params() -> dict[str, str]:
     # ntap1 is drawn NBL.a wide, as signoff's notes on IHP ask. These cells also passed at the PCell's 0.78 um.
@@ -274,13 +300,7 @@ def unit_source(weight: int, unit_current: float) -> tuple[db.Layout, db.Cell]:
     segment, cascode_params = _mos(geometry.source), _mos(geometry.cascode)
 
     # SOURCE COLUMNS
-    columns, pads, left = [], [], 0
-    for _ in range(geometry.source.count):
-        column = drawing.place("pmos", segment, upright, "activ", db.Point(left, 0))
-        columns.append(column)
-        pads.append(gate_contact(drawing, column, EAST, EAST))
-        endcap = column.box("activ").left - column.box("gatpoly").left
-        left = drawing.reach("gatpoly", EAST) + _rule("Gat.b") + endcap
+    columns, pads = source_columns(drawing, segment, geometry.source.count, 0)
 
     # CASCODE UNDER THE LAST COLUMN
     height = drawing.extent("pmos", cascode_params, upright, "activ").height()
@@ -289,15 +309,8 @@ def unit_source(weight: int, unit_current: float) -> tuple[db.Layout, db.Cell]:
                             db.Point(last.left, last.bottom - _rule("Act.b") - height))
 
     # SERIES WIRING
-    # Columns alternate in direction, starting so that the last one ends at the bottom, over the cascode.
-    vdd_at_top = geometry.source.count % 2 == 1
-    ends = []
-    for index, column in enumerate(columns):
-        bottom, top = column.contacts()
-        ends.append((top, bottom) if vdd_at_top == (index % 2 == 0) else (bottom, top))
-    for (_, leaving), (entering, _) in zip(ends, ends[1:]):
-        drawing.draw("metal1", leaving + entering)
-    drawing.draw("metal1", ends[-1][1] + cascode.contacts()[1])
+    entry, last_end = series(drawing, columns)
+    drawing.draw("metal1", last_end + cascode.contacts()[1])
 
     # GATES AND DRAIN
     drawing.pin("VBP", pads[0] + pads[-1])
@@ -319,7 +332,6 @@ def unit_source(weight: int, unit_current: float) -> tuple[db.Layout, db.Cell]:
     implant = cover(drawing, "psd", devices)
     tie = ntap.box("metal1")
     spine = db.Box(tie.left, well.bottom, tie.right, well.top)
-    entry = ends[0][0]
     drawing.draw("metal1", db.Box(spine.left, entry.bottom, entry.right, entry.top))
     drawing.pin("VDD", spine)
 

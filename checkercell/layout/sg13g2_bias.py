@@ -3,7 +3,7 @@ import klayout.db as db
 from checkercell.kits import sg13g2 as kit
 from checkercell.layout.sg13g2 import (EAST, NORTH, SOUTH, WEST, Device, Drawing, _mos, _reach,
                                        _register_pcells, _rule, _widened, check_latchup, gate_contact, ntap_params,
-                                       place_tap, unit_source)
+                                       place_tap, series, source_columns, unit_source)
 from checkercell.sizing import UNARY_WEIGHT, source_geometry
 
 
@@ -84,24 +84,11 @@ def bias_mirror(unit_current: float) -> tuple[db.Layout, db.Cell]:
 
     # COPY COLUMNS IN THE FOURTH SLOT
     segment = _mos(geometry.source)
-    columns, pads, left = [], [], 3 * pitch
-    for _ in range(geometry.source.count):
-        column = drawing.place("pmos", segment, upright, "activ", db.Point(left, 0))
-        columns.append(column)
-        pads.append(gate_contact(drawing, column, EAST, EAST))
-        endcap = column.box("activ").left - column.box("gatpoly").left
-        left = drawing.reach("gatpoly", EAST) + _rule("Gat.b") + endcap
+    columns, pads = source_columns(drawing, segment, geometry.source.count, 3 * pitch)
     copy_pad = pads[0] + pads[-1]
     drawing.draw("metal1", copy_pad)
 
-    vdd_at_top = geometry.source.count % 2 == 1
-    ends = []
-    for index, column in enumerate(columns):
-        bottom, top = column.contacts()
-        ends.append((top, bottom) if vdd_at_top == (index % 2 == 0) else (bottom, top))
-    for (_, leaving), (entering, _) in zip(ends, ends[1:]):
-        drawing.draw("metal1", leaving + entering)
-    copy_drain = ends[-1][1]
+    entry, copy_drain = series(drawing, columns)
 
     first = columns[0]
     column_metal = [box for column in columns for box in column.boxes("metal1")] + pads
@@ -114,7 +101,6 @@ def bias_mirror(unit_current: float) -> tuple[db.Layout, db.Cell]:
     ])
     tie = ntap.box("metal1")
     spine = drawing.draw("metal1", db.Box(tie.left, well.bottom, tie.right, well.top))
-    entry = ends[0][0]
     drawing.draw("metal1", db.Box(spine.left, entry.bottom, entry.right, entry.top))
 
     # DUMMY TERMINALS ON VDD
