@@ -60,7 +60,7 @@ Both rows, `crossing_margin` and our own `crossing_margin_lsb`, are met at all t
 
 With both gates at Vg, each switch carries half the current and node D sits at Vg + V_SG. The pair passes 99 percent as long as D stays below the drain voltage D99 at which the cascoded source itself delivers 99 percent, so vlimit = D99 - V_SG. Both parts were taken from two short ngspice runs at `slow_hot` on the schematic cells: D99 from a `unit_source` biased by `bias_mirror` with its drain swept, and V_SG from one switch carrying 40 nA with its source near D99 and its body on VDD.
 
-| Kit | D99 | V_SG at 40 nA | vlimit by hand | vlimit of the bench | Difference |
+| Kit | D99 | V_SG at 40 nA | D99 - V_SG | vlimit of the bench | Difference |
 |---|---|---|---|---|---|
 | SKY130 | 1.264 V | 0.417 V | 0.847 V | 0.846 V | 0.1 % |
 | SG13G2 | 0.815 V | 0.366 V | 0.449 V | 0.455 V | 1.3 % |
