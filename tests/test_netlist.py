@@ -213,12 +213,26 @@ PORTS = {
     "current_cell": "VDD VSS VBP VBC CLK DIN IOUT IOUTB",
     "lsb_cell": "VDD VSS CLK DIN1 DIN2 DIN4 D1 D2 D4 IOUT IOUTB",
     "bias_mirror": "VDD VSS IREF VBC",
+    "thermometer_decoder": "VDD VSS D3 D4 D5 D6 D7 " + " ".join(f"T{index}" for index in range(31)),
+    "dummy_source": "VDD VSS",
+    "guard_ring": "VSS",
+    "unary_matrix": "VDD VSS VBP VBC CLK " + " ".join(f"T{index}" for index in range(31)) + " DIN1 DIN2 DIN4 IOUT IOUTB",
+    "inv": "VDD VSS A Y",
+    "nand2": "VDD VSS A B Y",
+    "nor2": "VDD VSS A B Y",
+    "nand3": "VDD VSS A B C Y",
+    "nor3": "VDD VSS A B C Y",
+    "aoi21": "VDD VSS A1 A2 B Y",
+    "oai21": "VDD VSS A1 A2 B Y",
 }
 # Devices after flattening, written out: source stack and cascode, pair, latch of 12, two buffers.
 DEVICES = {
-    "sky130": {"switch_buffer": 2, "local_latch": 12, "current_cell": 21, "lsb_cell": 54, "bias_mirror": 17},
-    "sg13g2": {"switch_buffer": 2, "local_latch": 12, "current_cell": 20, "lsb_cell": 54, "bias_mirror": 8},
+    "sky130": {"switch_buffer": 2, "local_latch": 12, "current_cell": 21, "lsb_cell": 54, "bias_mirror": 17,
+               "thermometer_decoder": 190, "dummy_source": 3, "guard_ring": 0, "unary_matrix": 841},
+    "sg13g2": {"switch_buffer": 2, "local_latch": 12, "current_cell": 20, "lsb_cell": 54, "bias_mirror": 8,
+               "thermometer_decoder": 190, "dummy_source": 2, "guard_ring": 0, "unary_matrix": 761},
 }
+GATE_DEVICES = {"inv": 2, "nand2": 4, "nor2": 4, "nand3": 6, "nor3": 6, "aoi21": 6, "oai21": 6}
 
 
 def subcircuits(text: str) -> dict[str, list[tuple[str, list[str], str]]]:
@@ -256,7 +270,8 @@ def test_cell_set_of_the_default_configuration(built):
 def test_ports_and_device_counts(built, name):
     kit, texts = built
     assert f".SUBCKT {name}\n+ {PORTS[name]} \n" in texts[name]
-    assert device_count(subcircuits(texts[name]), name) == DEVICES[kit][name]
+    expected = GATE_DEVICES[name] if name in GATE_DEVICES else DEVICES[kit][name]
+    assert device_count(subcircuits(texts[name]), name) == expected
 
 
 def test_buffer_is_strong_down_weak_up(built):
@@ -330,3 +345,79 @@ def test_bias_mirror_reference_and_cascode_branch(built):
 def test_unknown_binary_split_fails_validation():
     with pytest.raises(pydantic.ValidationError, match="binary_bits"):
         cells.LsbParams(kit="sky130", unit_current=LSB, binary_bits=4)
+
+
+# DECODER
+LOGIC = {
+    "inv": lambda a: not a,
+    "nand2": lambda a, b: not (a and b),
+    "nor2": lambda a, b: not (a or b),
+    "nand3": lambda a, b, c: not (a and b and c),
+    "nor3": lambda a, b, c: not (a or b or c),
+    "aoi21": lambda a1, a2, b: not ((a1 and a2) or b),
+    "oai21": lambda a1, a2, b: not ((a1 or a2) and b),
+}
+
+
+def switch_level(devices: list[tuple[str, list[str], str]], levels: dict[str, bool], nmos: str) -> bool | None:
+    """Y of a static gate: True if only a PMOS path reaches it from VDD, False if only an NMOS path from VSS."""
+    def reaches(rail: str, polarity_on: bool, is_n: bool) -> bool:
+        seen, frontier = {rail}, [rail]
+        while frontier:
+            node = frontier.pop()
+            for _, (drain, gate, source, _), model in devices:
+                if (model == nmos) != is_n or levels[gate] != polarity_on:
+                    continue
+                for near, far in ((drain, source), (source, drain)):
+                    if near == node and far not in seen:
+                        seen.add(far)
+                        frontier.append(far)
+        return "Y" in seen
+    up, down = reaches("VDD", False, False), reaches("VSS", True, True)
+    return up if up != down else None
+
+
+@pytest.mark.parametrize("function", LOGIC)
+def test_gate_transistors_compute_their_function(built, function):
+    kit, texts = built
+    devices = [(device["name"], device["nodes"], device["model"]) for device in parse_devices(texts[function])]
+    inputs = list(cells.GATES[function])
+    nmos = kits.load(kit).NMOS
+    for values in range(2 ** len(inputs)):
+        levels = {name: bool(values >> bit & 1) for bit, name in enumerate(inputs)}
+        assert switch_level(devices, levels, nmos) == LOGIC[function](*levels.values()), (function, levels)
+
+
+def evaluate_decoder(texts: dict[str, str], code: int) -> list[bool]:
+    instances = subcircuits(texts["thermometer_decoder"])["thermometer_decoder"]
+    levels = {f"D{bit}": bool(code >> (bit - 3) & 1) for bit in range(3, 8)}
+    pending = list(instances)
+    while pending:
+        for instance in list(pending):
+            name, nodes, model = instance
+            inputs = nodes[2:-1]
+            if all(node in levels for node in inputs):
+                levels[nodes[-1]] = LOGIC[model](*(levels[node] for node in inputs))
+                pending.remove(instance)
+    return [levels[f"T{index}"] for index in range(31)]
+
+
+def test_decoder_lines_for_every_upper_code(built):
+    kit, texts = built
+    for code in range(32):
+        assert evaluate_decoder(texts, code) == [code > index for index in range(31)], code
+
+
+def test_matrix_holds_every_cell_once(built):
+    kit, texts = built
+    table = subcircuits(texts["unary_matrix"])
+    models = [model for _, _, model in table["unary_matrix"]]
+    assert models.count("current_cell") == 31
+    assert models.count("dummy_source") == 35
+    assert sorted(model for model in models if model.startswith("unit_source")) == [
+        "unit_source_1", "unit_source_2", "unit_source_4"]
+    assert models.count("lsb_cell") == 1
+    lines = sorted(nodes[5] for _, nodes, model in table["unary_matrix"] if model == "current_cell")
+    assert lines == sorted(f"T{index}" for index in range(31))
+    budget = {"sky130": 1200, "sg13g2": 1200}
+    assert device_count(table, "unary_matrix") < budget[kit]

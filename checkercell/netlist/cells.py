@@ -3,6 +3,7 @@ from typing import Literal
 import hdl21 as h
 
 from checkercell import kits, sizing
+from checkercell.config import SEQUENCES
 from checkercell.netlist.devices import nmos, pmos
 
 KitName = Literal[kits.KITS]
@@ -247,6 +248,202 @@ def bias_mirror(params: CellParams) -> h.Module:
     return module
 
 
+# LOGIC GATES OF THE DECODER
+GATES = {
+    "inv": ("A",),
+    "nand2": ("A", "B"),
+    "nor2": ("A", "B"),
+    "nand3": ("A", "B", "C"),
+    "nor3": ("A", "B", "C"),
+    "aoi21": ("A1", "A2", "B"),     # Y = not (A1 A2 + B)
+    "oai21": ("A1", "A2", "B"),     # Y = not ((A1 + A2) B)
+}
+
+
+@h.paramclass
+class GateParams:
+    kit = h.Param(dtype=KitName, desc="kit name")
+    unit_current = h.Param(dtype=float, desc="one LSB in A")
+    function = h.Param(dtype=Literal[tuple(GATES)], desc="gate function")
+
+
+def _series(module: h.Module, device, prefix: str, top, bottom, gates: list, bulk) -> None:
+    """Devices in series from top to bottom, one gate each."""
+    upper = top
+    for index, gate in enumerate(gates):
+        lower = bottom if index == len(gates) - 1 else module.add(h.Signal(name=f"{prefix}{index}"))
+        module.add(device(d=lower, g=gate, s=upper, b=bulk), name=f"m{prefix}{gate.name.lower()}")
+        upper = lower
+
+
+@h.generator
+def logic_gate(params: GateParams) -> h.Module:
+    """A static CMOS gate of minimum devices."""
+    kit = kits.load(params.kit)
+    module = h.Module(name=params.function)
+    _supplies(module)
+    inputs = [module.add(h.Input(name=name)) for name in GATES[params.function]]
+    module.Y = h.Output()
+    p = pmos(kit, kit.LOGIC_PMOS.width, kit.LOGIC_PMOS.length)
+    n = nmos(kit, kit.LOGIC_NMOS.width, kit.LOGIC_NMOS.length)
+    vdd, vss, y = module.VDD, module.VSS, module.Y
+    function = params.function
+
+    if function == "inv" or function.startswith("nand"):
+        _series(module, n, "n", y, vss, inputs, vss)
+        for gate in inputs:
+            module.add(p(d=y, g=gate, s=vdd, b=vdd), name=f"mp{gate.name.lower()}")
+    elif function.startswith("nor"):
+        _series(module, p, "p", vdd, y, inputs, vdd)
+        for gate in inputs:
+            module.add(n(d=y, g=gate, s=vss, b=vss), name=f"mn{gate.name.lower()}")
+    else:
+        a1, a2, b = inputs
+        middle = module.add(h.Signal(name="x"))
+        if function == "aoi21":
+            # pull-down: A1 A2 in series, beside B; pull-up: A1 or A2, then B
+            _series(module, n, "n", y, vss, [a1, a2], vss)
+            module.add(n(d=y, g=b, s=vss, b=vss), name="mnb")
+            module.add(p(d=middle, g=a1, s=vdd, b=vdd), name="mpa1")
+            module.add(p(d=middle, g=a2, s=vdd, b=vdd), name="mpa2")
+            module.add(p(d=y, g=b, s=middle, b=vdd), name="mpb")
+        else:
+            # pull-up: A1 A2 in series, beside B; pull-down: A1 or A2, then B
+            _series(module, p, "p", vdd, y, [a1, a2], vdd)
+            module.add(p(d=y, g=b, s=vdd, b=vdd), name="mpb")
+            module.add(n(d=middle, g=a1, s=vss, b=vss), name="mna1")
+            module.add(n(d=middle, g=a2, s=vss, b=vss), name="mna2")
+            module.add(n(d=y, g=b, s=middle, b=vss), name="mnb")
+    return module
+
+
+@h.generator
+def thermometer_decoder(params: CellParams) -> h.Module:
+    """D[7:3] to the 31 thermometer lines, T[k] high when the upper code exceeds k.
+
+    The upper two bits give U[j] (upper bits above j) and the lower three L[m] (lower bits above m),
+    both made inverted. Then T[8j + m] = U[j] or (U[j-1] and L[m]) is one inverting gate on the
+    inverted lines: a NAND for the first row, an OAI21 for the middle rows and a NOR for the last,
+    and T[8j + 7] = U[j] is an inverter.
+    """
+    module = h.Module(name="thermometer_decoder")
+    _supplies(module)
+    bits = [module.add(h.Input(name=f"D{bit}")) for bit in range(3, 8)]
+    lines = [module.add(h.Output(name=f"T{index}")) for index in range(31)]
+    b0, b1, b2, b3, b4 = bits
+    supplies = dict(VDD=module.VDD, VSS=module.VSS)
+
+    def gate(function: str, name: str, output, *inputs) -> None:
+        cell = logic_gate(GateParams(kit=params.kit, unit_current=params.unit_current, function=function))
+        ports = dict(zip(GATES[function], inputs), Y=output, **supplies)
+        module.add(cell(**ports), name=name)
+
+    # INVERTED LOWER LINES
+    lower = [module.add(h.Signal(name=f"LB{index}")) for index in range(7)]
+    gate("nor3", "lb0", lower[0], b2, b1, b0)
+    gate("nor2", "lb1", lower[1], b2, b1)
+    gate("aoi21", "lb2", lower[2], b1, b0, b2)
+    gate("inv", "lb3", lower[3], b2)
+    gate("oai21", "lb4", lower[4], b1, b0, b2)
+    gate("nand2", "lb5", lower[5], b2, b1)
+    gate("nand3", "lb6", lower[6], b2, b1, b0)
+
+    # INVERTED UPPER LINES
+    upper = [module.add(h.Signal(name=f"UB{index}")) for index in range(3)]
+    gate("nor2", "ub0", upper[0], b4, b3)
+    gate("inv", "ub1", upper[1], b4)
+    gate("nand2", "ub2", upper[2], b4, b3)
+
+    # THERMOMETER LINES
+    for row in range(4):
+        for column in range(7):
+            line, name = lines[8 * row + column], f"t{8 * row + column}"
+            if row == 0:
+                gate("nand2", name, line, upper[0], lower[column])
+            elif row == 3:
+                gate("nor2", name, line, upper[2], lower[column])
+            else:
+                gate("oai21", name, line, upper[row - 1], lower[column], upper[row])
+        if row < 3:
+            gate("inv", f"t{8 * row + 7}", lines[8 * row + 7], upper[row])
+    return module
+
+
+# MATRIX
+@h.generator
+def dummy_source(params: CellParams) -> h.Module:
+    """A unary source and cascode with every terminal on VDD, for the ring and spare slots. Its inner
+    nodes float, so LVS keeps its devices and the schematic holds them."""
+    module = h.Module(name="dummy_source")
+    _supplies(module)
+    source = unit_source(SourceParams(kit=params.kit, unit_current=params.unit_current))
+    vdd = module.VDD
+    module.src = source(VDD=vdd, VSS=module.VSS, VBP=vdd, VBC=vdd, D=vdd)
+    return module
+
+
+@h.generator
+def guard_ring(params: CellParams) -> h.Module:
+    """Substrate taps in a closed loop around the matrix: no devices, only VSS."""
+    module = h.Module(name="guard_ring")
+    module.VSS = h.Port(direction=h.PortDir.INOUT, usage=h.Usage.GROUND)
+    return module
+
+
+@h.paramclass
+class MatrixParams:
+    kit = h.Param(dtype=KitName, desc="kit name")
+    unit_current = h.Param(dtype=float, desc="one LSB in A")
+    unary_bits = h.Param(dtype=int, desc="unary bits, 2 ** unary_bits - 1 unary cells")
+    binary_bits = h.Param(dtype=Literal[1, 2, 3], desc="binary bits")
+    sequence = h.Param(dtype=Literal[SEQUENCES], desc="switching sequence")
+
+
+@h.generator
+def unary_matrix(params: MatrixParams) -> h.Module:
+    """The placed grid: unary cells, the pieces of the binary sources (one stack each in the schematic),
+    the binary steering, and dummies on the ring and the spare slots, inside the guard ring."""
+    from checkercell.sequence import place
+
+    weights = tuple(2 ** bit for bit in range(params.binary_bits))
+    placement = place(2 ** params.unary_bits - 1, weights, params.sequence)
+    module = h.Module(name="unary_matrix")
+    _supplies(module)
+    module.VBP = h.Input()
+    module.VBC = h.Input()
+    module.CLK = h.Input()
+    lines = [module.add(h.Input(name=f"T{index}")) for index in range(2 ** params.unary_bits - 1)]
+    data = [module.add(h.Input(name=f"DIN{weight}")) for weight in weights]
+    module.IOUT = h.Output()
+    module.IOUTB = h.Output()
+    cell = CellParams(kit=params.kit, unit_current=params.unit_current)
+    supplies = dict(VDD=module.VDD, VSS=module.VSS)
+    bias = dict(VBP=module.VBP, VBC=module.VBC)
+
+    # SLOTS
+    unary, dummy = current_cell(cell), dummy_source(cell)
+    for slot in placement.slots:
+        name = f"r{slot.row}c{slot.column}"
+        if slot.kind == "unary":
+            module.add(unary(CLK=module.CLK, DIN=lines[slot.index], IOUT=module.IOUT, IOUTB=module.IOUTB,
+                             **bias, **supplies), name=f"cell_{name}")
+        elif slot.kind == "dummy":
+            module.add(dummy(**supplies), name=f"dummy_{name}")
+
+    # BINARY SOURCES, DRAWN AS PIECES IN THEIR SLOTS
+    nodes = {}
+    for weight in weights:
+        nodes[weight] = module.add(h.Signal(name=f"D{weight}"))
+        source = unit_source(SourceParams(kit=params.kit, unit_current=params.unit_current, weight=weight))
+        module.add(source(D=nodes[weight], **bias, **supplies), name=f"source{weight}")
+    steering = lsb_cell(LsbParams(kit=params.kit, unit_current=params.unit_current,
+                                  binary_bits=params.binary_bits))
+    ports = {f"DIN{weight}": pin for weight, pin in zip(weights, data)}
+    ports.update({f"D{weight}": nodes[weight] for weight in weights})
+    module.steering = steering(CLK=module.CLK, IOUT=module.IOUT, IOUTB=module.IOUTB, **ports, **supplies)
+    return module
+
+
 def build(config) -> dict[str, h.Module]:
     """Every cell of the configuration that has a schematic, by cell name."""
     sizing.check(config, kits.load(config.kit))
@@ -262,6 +459,14 @@ def build(config) -> dict[str, h.Module]:
     cells["lsb_cell"] = lsb_cell(LsbParams(kit=config.kit, unit_current=config.unit_current,
                                            binary_bits=config.binary_bits))
     cells["bias_mirror"] = bias_mirror(cell)
+    for function in GATES:
+        cells[function] = logic_gate(GateParams(kit=config.kit, unit_current=config.unit_current, function=function))
+    cells["thermometer_decoder"] = thermometer_decoder(cell)
+    cells["dummy_source"] = dummy_source(cell)
+    cells["guard_ring"] = guard_ring(cell)
+    cells["unary_matrix"] = unary_matrix(MatrixParams(
+        kit=config.kit, unit_current=config.unit_current, unary_bits=config.unary_bits,
+        binary_bits=config.binary_bits, sequence=config.sequence))
 
     # Hdl21 suffixes every generated module with a hash of its parameters. A build holds one kit and
     # one unit current, so the cell name alone is unique, and the layout and signoff use it.
