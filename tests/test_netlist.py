@@ -217,6 +217,7 @@ PORTS = {
     "dummy_source": "VDD VSS",
     "guard_ring": "VSS",
     "unary_matrix": "VDD VSS VBP VBC CLK " + " ".join(f"T{index}" for index in range(31)) + " DIN1 DIN2 DIN4 IOUT IOUTB",
+    "trimdac8": "VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 IOUT IOUTB",
     "inv": "VDD VSS A Y",
     "nand2": "VDD VSS A B Y",
     "nor2": "VDD VSS A B Y",
@@ -228,9 +229,11 @@ PORTS = {
 # Devices after flattening, written out: source stack and cascode, pair, latch of 12, two buffers.
 DEVICES = {
     "sky130": {"switch_buffer": 2, "local_latch": 12, "current_cell": 21, "lsb_cell": 54, "bias_mirror": 17,
-               "thermometer_decoder": 190, "dummy_source": 3, "guard_ring": 0, "unary_matrix": 841},
+               "thermometer_decoder": 190, "dummy_source": 3, "guard_ring": 0, "unary_matrix": 841,
+               "trimdac8": 1060},
     "sg13g2": {"switch_buffer": 2, "local_latch": 12, "current_cell": 20, "lsb_cell": 54, "bias_mirror": 8,
-               "thermometer_decoder": 190, "dummy_source": 2, "guard_ring": 0, "unary_matrix": 761},
+               "thermometer_decoder": 190, "dummy_source": 2, "guard_ring": 0, "unary_matrix": 761,
+               "trimdac8": 971},
 }
 GATE_DEVICES = {"inv": 2, "nand2": 4, "nor2": 4, "nand3": 6, "nor3": 6, "aoi21": 6, "oai21": 6}
 
@@ -419,5 +422,9 @@ def test_matrix_holds_every_cell_once(built):
     assert models.count("lsb_cell") == 1
     lines = sorted(nodes[5] for _, nodes, model in table["unary_matrix"] if model == "current_cell")
     assert lines == sorted(f"T{index}" for index in range(31))
-    budget = {"sky130": 1200, "sg13g2": 1200}
-    assert device_count(table, "unary_matrix") < budget[kit]
+
+
+def test_block_within_the_simulation_ceiling(built):
+    # the plan holds the simulated SKY130 netlist to 1,200 devices, and SG13G2 to the same
+    kit, texts = built
+    assert device_count(subcircuits(texts["trimdac8"]), "trimdac8") <= 1200

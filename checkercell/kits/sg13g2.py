@@ -65,6 +65,10 @@ LAYERS = {
     "metal2_label": (10, 25),
     "psd": (14, 0),
     "via1": (19, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "metal3_pin": (30, 2),
+    "metal3_label": (30, 25),
     "nwell": (31, 0),
     "nbulay": (32, 0),
     "boundary": (189, 0),
@@ -75,16 +79,21 @@ RULES = {
     "grid": 0.005,          # manufacturing grid
     "Act.b": 0.21,
     "Cnt.a": 0.16,
+    "Cnt.b": 0.18,
+    "Cnt.c": 0.07,
     "Cnt.d": 0.07,
     "Cnt.e": 0.14,
     "Gat.b": 0.18,
     "Gat.d": 0.07,
+    "M1.a": 0.16,
     "M1.b": 0.18,
     "M1.c1": 0.05,
     "M1.d": 0.09,           # um2
+    "M1.e": 0.22,           # beside Metal1 over 0.3 um wide, run over 1 um
     "NW.f": 0.24,
     "NW.c": 0.31,
     "pSD.b": 0.31,
+    "pSD.c1": 0.03,
     "pSD.d1": 0.03,
     "NBL.a": 1.0,
     "NBL.f": 0.5,
@@ -101,5 +110,21 @@ RULES = {
     "V1.b": 0.22,
     "V1.c": 0.01,
     "V1.c1": 0.05,
+    "V2.a": 0.19,
+    "V2.b": 0.22,
+    "V2.c": 0.005,
+    "V2.c1": 0.05,
+    "M3.a": 0.2,
+    "M3.b": 0.21,
+    "M3.c": 0.005,
+    "M3.c1": 0.05,
+    "M3.d": 0.144,          # um2
     "LU.a": 20.0,
+}
+
+# GUARD RING CHECK
+RING_CHECK = {
+    "conductors": ("activ", "metal1"),
+    "contacts": {"cont": ("activ", "metal1")},      # cut: the layers it joins
+    "gap": RULES["Cnt.a"] + RULES["Cnt.b"],         # tap contact pitch
 }

@@ -103,6 +103,7 @@ RULES = {
     "li.area": 0.0561,                  # li.6
     "mcon.size": 0.17,                  # ct.1
     "mcon.space": 0.19,                 # ct.2
+    "met1.width": 0.14,                 # m1.1
     "met1.space": 0.14,                 # m1.2
     "met1.mcon_enclosure": 0.03,        # m1.4
     "met1.mcon_enclosure_end": 0.06,    # m1.5
@@ -116,4 +117,11 @@ RULES = {
     "met2.space": 0.14,                 # m2.2
     "met2.via_enclosure_end": 0.085,    # m2.5
     "met2.area": 0.0676,                # m2.6
+}
+
+# GUARD RING CHECK
+RING_CHECK = {
+    "conductors": ("tap", "li1", "met1"),
+    "contacts": {"licon": ("tap", "li1"), "mcon": ("li1", "met1")},      # cut: the layers it joins
+    "gap": RULES["licon.size"] + RULES["licon.space"],                  # tap contact pitch
 }

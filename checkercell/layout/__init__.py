@@ -4,8 +4,8 @@ import klayout.db as db
 
 
 PARTS = {
-    "sky130": ("sky130", "sky130_steering", "sky130_bias"),
-    "sg13g2": ("sg13g2", "sg13g2_steering", "sg13g2_bias"),
+    "sky130": ("sky130", "sky130_steering", "sky130_bias", "sky130_logic"),
+    "sg13g2": ("sg13g2", "sg13g2_steering", "sg13g2_bias", "sg13g2_logic"),
 }
 
 

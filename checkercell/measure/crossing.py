@@ -5,41 +5,9 @@ import os
 import sys
 from pathlib import Path
 
+from checkercell.measure.tables import MeasureError, read_table
+
 PASSED_FRACTION = 0.99      # of the current with both gates at 0 V
-
-
-class MeasureError(ValueError):
-    pass
-
-
-def read_table(path: Path) -> dict[str, list[float]]:
-    """An ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = lines[0]
-    if any(_is_number(name) for name in names):
-        raise MeasureError(f"{path} has no header of vector names")
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise MeasureError(f"{path} names a vector twice")
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names) or not all(_is_number(field) for field in fields):
-            raise MeasureError(f"{path} line {number} is not {len(names)} numbers: {' '.join(fields)}")
-        for name, field in zip(names, fields):
-            columns[name].append(float(field))
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two points")
-    return columns
-
-
-def _is_number(text: str) -> bool:
-    try:
-        return math.isfinite(float(text))
-    except ValueError:
-        return False
 
 
 def crossings(time: list[float], first: list[float], second: list[float]) -> list[tuple[float, float, str]]:

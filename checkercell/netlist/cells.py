@@ -444,6 +444,63 @@ def unary_matrix(params: MatrixParams) -> h.Module:
     return module
 
 
+# BLOCK
+@h.paramclass
+class BlockParams:
+    kit = h.Param(dtype=KitName, desc="kit name")
+    unit_current = h.Param(dtype=float, desc="one LSB in A")
+    unary_bits = h.Param(dtype=Literal[5], desc="unary bits, decoded by the 5-bit thermometer decoder")
+    binary_bits = h.Param(dtype=Literal[3], desc="binary bits")
+    sequence = h.Param(dtype=Literal[SEQUENCES], desc="switching sequence")
+
+
+@h.generator
+def trimdac8(params: BlockParams) -> h.Module:
+    """The bias mirror, the thermometer decoder, the binary data buffers and the unary matrix. IREF is
+    the gate line VBP of every source. D[2:0] pass two inverters each, as many gate levels as the
+    decoder has, so all latches see their data settle at about the same time."""
+    bits = params.unary_bits + params.binary_bits
+    module = h.Module(name="trimdac8")
+    _supplies(module)
+    module.IREF = h.Inout()
+    module.CLK = h.Input()
+    data = [module.add(h.Input(name=f"D{bit}")) for bit in range(bits)]
+    module.IOUT = h.Output()
+    module.IOUTB = h.Output()
+    module.VBC = h.Signal()
+    cell = CellParams(kit=params.kit, unit_current=params.unit_current)
+    supplies = dict(VDD=module.VDD, VSS=module.VSS)
+
+    # BIAS
+    module.bias = bias_mirror(cell)(IREF=module.IREF, VBC=module.VBC, **supplies)
+
+    # DECODER
+    lines = [module.add(h.Signal(name=f"T{index}")) for index in range(2 ** params.unary_bits - 1)]
+    decoder = thermometer_decoder(cell)
+    ports = {f"D{bit}": data[bit] for bit in range(params.binary_bits, bits)}
+    ports.update({f"T{index}": line for index, line in enumerate(lines)})
+    module.decoder = decoder(**ports, **supplies)
+
+    # BINARY DATA BUFFERS
+    inverter = logic_gate(GateParams(kit=params.kit, unit_current=params.unit_current, function="inv"))
+    binary = {}
+    for bit in range(params.binary_bits):
+        middle = module.add(h.Signal(name=f"DB{bit}"))
+        binary[2 ** bit] = module.add(h.Signal(name=f"DIN{2 ** bit}"))
+        module.add(inverter(A=data[bit], Y=middle, **supplies), name=f"bufa{bit}")
+        module.add(inverter(A=middle, Y=binary[2 ** bit], **supplies), name=f"bufb{bit}")
+
+    # MATRIX
+    matrix = unary_matrix(MatrixParams(kit=params.kit, unit_current=params.unit_current,
+                                       unary_bits=params.unary_bits, binary_bits=params.binary_bits,
+                                       sequence=params.sequence))
+    ports = {f"T{index}": line for index, line in enumerate(lines)}
+    ports.update({f"DIN{weight}": node for weight, node in binary.items()})
+    module.matrix = matrix(VBP=module.IREF, VBC=module.VBC, CLK=module.CLK, IOUT=module.IOUT,
+                           IOUTB=module.IOUTB, **ports, **supplies)
+    return module
+
+
 def build(config) -> dict[str, h.Module]:
     """Every cell of the configuration that has a schematic, by cell name."""
     sizing.check(config, kits.load(config.kit))
@@ -465,6 +522,9 @@ def build(config) -> dict[str, h.Module]:
     cells["dummy_source"] = dummy_source(cell)
     cells["guard_ring"] = guard_ring(cell)
     cells["unary_matrix"] = unary_matrix(MatrixParams(
+        kit=config.kit, unit_current=config.unit_current, unary_bits=config.unary_bits,
+        binary_bits=config.binary_bits, sequence=config.sequence))
+    cells["trimdac8"] = trimdac8(BlockParams(
         kit=config.kit, unit_current=config.unit_current, unary_bits=config.unary_bits,
         binary_bits=config.binary_bits, sequence=config.sequence))
 

@@ -1,0 +1,60 @@
+"""Static linearity from a code sweep: python -m checkercell.measure.linearity [--folder DIR]."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from checkercell.measure.tables import MeasureError, read_table
+
+CODES = 256
+
+
+def figures(currents: list[float]) -> dict[str, float]:
+    """DNL and INL in LSB against the line through the end codes, full scale in uA, monotonicity."""
+    if len(currents) != CODES:
+        raise MeasureError(f"expected {CODES} codes, got {len(currents)}")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasureError(f"full scale {currents[-1]:g} A is not above code 0 at {currents[0]:g} A")
+    steps = [later - earlier for earlier, later in zip(currents, currents[1:])]
+    dnl = [step / lsb - 1 for step in steps]
+    inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+    return {
+        "dnl_max_lsb": max(dnl),
+        "dnl_min_lsb": min(dnl),
+        "inl_max_lsb": max(inl),
+        "inl_min_lsb": min(inl),
+        "full_scale_ua": currents[-1] * 1e6,
+        "monotonic": 1.0 if all(step > 0 for step in steps) else 0.0,
+    }
+
+
+def sweep(path: Path) -> list[float]:
+    table = read_table(path)
+    if len(table) != 2:
+        raise MeasureError(f"{path} must hold the code and one current, got {', '.join(table)}")
+    codes, currents = table.values()
+    if [round(code) for code in codes] != list(range(CODES)) or any(abs(code - round(code)) > 1e-6 for code in codes):
+        raise MeasureError(f"{path} does not step through the codes 0 to {CODES - 1}")
+    return currents
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m checkercell.measure.linearity")
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    args = parser.parse_args(argv)
+    if args.folder is None:
+        print("error: no run folder, set SIGNOFF_DIR or --folder", file=sys.stderr)
+        return 2
+    try:
+        values = figures(sweep(args.folder / "linearity.txt"))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
