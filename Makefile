@@ -7,7 +7,7 @@ SOURCES := $(filter-out checkercell/characterise.py,$(shell find checkercell -na
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists views test pytest signoff characterise clean
+.PHONY: all netlists views test pytest check-rings $(KITS:%=check-rings-%) signoff characterise clean
 
 all: $(KITS:%=build/%/.built)
 
@@ -29,10 +29,16 @@ views: all
 	for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/netlist/*.spice views/$$kit/; done
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest check-rings signoff
 
 pytest: all
 	$(PY) -m pytest -q
+
+# Extraction removes the dummy ring and the guard ring, so an own check proves them on the built matrix.
+check-rings: $(KITS:%=check-rings-%)
+
+$(KITS:%=check-rings-%): check-rings-%: build/%/.built
+	$(PY) -m checkercell.checks.rings $* build/$*/gds/unary_matrix.gds
 
 # The two kits are signed off at once, each in its own run folder.
 signoff: all
