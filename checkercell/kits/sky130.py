@@ -69,6 +69,8 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
 }
 
 # RULES
@@ -117,6 +119,14 @@ RULES = {
     "met2.space": 0.14,                 # m2.2
     "met2.via_enclosure_end": 0.085,    # m2.5
     "met2.area": 0.0676,                # m2.6
+    "nwell.space": 1.27,                # nwell.2a
+    "via2.size": 0.2,                   # via2.1a
+    "via2.space": 0.2,                  # via2.2
+    "met2.via2_enclosure": 0.04,        # via2.4
+    "met2.via2_enclosure_end": 0.085,   # via2.5
+    "met3.width": 0.3,                  # m3.1
+    "met3.space": 0.3,                  # m3.2
+    "met3.via2_enclosure": 0.065,       # m3.4
 }
 
 # GUARD RING CHECK

@@ -1,0 +1,618 @@
+import klayout.db as db
+
+from checkercell import sizing
+from checkercell.kits import sky130 as kit
+from checkercell.layout.sky130 import unit_source
+from checkercell.layout.sky130_devices import (
+    Sketch, boundary, contact_length, end_contact, grow, li_over, nitride_cut, nm, on_grid, poly_contact, port,
+    rule, tap, tap_width, via_at, via_pad,
+)
+from checkercell.layout.sky130_steering import current_cell, lsb_cell
+from checkercell.sequence import Slot, placement
+from checkercell.sizing import source_geometry
+
+PIECE_CELLS = {"start": "source_piece_start", "middle": "source_piece", "end": "source_piece_end"}
+
+
+# SIZES
+def _pad() -> int:
+    """Across the square metal 1 and metal 2 pads of a via, and the width of every metal 2 track."""
+    return rule("via.size") + 2 * rule("met1.via_enclosure_end")
+
+
+def _track_pitch() -> int:
+    return _pad() + rule("met2.space")
+
+
+def _line() -> int:
+    """Width of a metal 3 line, which takes a via 2 without a pad."""
+    return rule("via2.size") + 2 * rule("met3.via2_enclosure")
+
+
+def _line_pitch() -> int:
+    return _line() + rule("met3.space")
+
+
+def _bar() -> int:
+    return rule("mcon.size") + 2 * rule("met1.mcon_enclosure")
+
+
+# VIAS AND WIRES
+def via2_at(sketch: Sketch, centre: db.Point) -> tuple[db.Box, db.Box]:
+    """One via 2 centred on centre, its metal 2 pad long along x; returns the metal 2 and metal 3 pads."""
+    size = rule("via2.size")
+    left, bottom = on_grid(centre.x - size // 2), on_grid(centre.y - size // 2)
+    cut = sketch.rect("via2", left, bottom, left + size, bottom + size)
+    lower = grow(cut, rule("met2.via2_enclosure_end"), rule("met2.via2_enclosure"))
+    upper = grow(cut, rule("met3.via2_enclosure"), rule("met3.via2_enclosure"))
+    return sketch.box("met2", lower), sketch.box("met3", upper)
+
+
+def stack_at(sketch: Sketch, centre: db.Point) -> db.Box:
+    """Via and via 2 on top of each other; returns the metal 1 pad."""
+    met1 = via_at(sketch, centre)[0]
+    via2_at(sketch, centre)
+    return met1
+
+
+def horizontal(sketch: Sketch, layer: str, start: int, end: int, centre: int, width: int) -> db.Box:
+    return sketch.rect(layer, min(start, end), centre - width // 2, max(start, end), centre + width - width // 2)
+
+
+def vertical(sketch: Sketch, layer: str, start: int, end: int, centre: int, width: int) -> db.Box:
+    return sketch.rect(layer, centre - width // 2, min(start, end), centre + width - width // 2, max(start, end))
+
+
+# CELLS AND PINS
+def pins(sketch: Sketch) -> dict[str, db.Box]:
+    """Port pads of a drawn cell by name. Labels without a pin shape, such as SW in a current cell, are left out."""
+    boxes = [shape.box for shape in sketch.shapes("met1_pin").each()]
+    found = {}
+    for label in sketch.shapes("met1_label").each():
+        point = db.Point(label.text.x, label.text.y)
+        inside = [box for box in boxes if box.contains(point)]
+        if inside:
+            found[label.text.string] = inside[0]
+    return found
+
+
+def import_cell(layout: db.Layout, source: db.Cell) -> db.Cell:
+    """source and its subcells copied into layout, where a cell of the same name is taken as the same cell."""
+    found = layout.cell(source.name)
+    if found is not None:
+        return found
+    cell = layout.create_cell(source.name)
+    for instance in source.each_inst():
+        child = import_cell(layout, instance.cell)
+        array = instance.cell_inst.dup()
+        array.cell_index = child.cell_index()
+        cell.insert(array)
+    origin = source.layout()
+    for index in origin.layer_indexes():
+        cell.shapes(layout.layer(origin.get_info(index))).insert(source.shapes(index))
+    return cell
+
+
+def region(sketch: Sketch, layer: str) -> db.Region:
+    return db.Region(sketch.cell.begin_shapes_rec(sketch.layout.layer(*kit.LAYERS[layer]))).merged()
+
+
+# DUMMY SOURCE
+def dummy_source(unit_current: float, footprint: db.Box) -> Sketch:
+    """A unit source with its gates and drain on VDD, in the footprint of a current cell."""
+    sketch = Sketch("dummy_source")
+    source = unit_source(sizing.UNARY_WEIGHT, unit_current)
+    cell = import_cell(sketch.layout, source.cell)
+    sketch.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    pads = pins(source)
+    rail = pads["VDD"]
+    for name in ("D", "VBC", "VBP"):
+        sketch.rect("met1", rail.left, pads[name].bottom, pads[name].right, pads[name].top)
+    for name in ("VDD", "VSS"):
+        port(sketch, name, pads[name])
+    sketch.box("boundary", footprint)
+    return sketch
+
+
+# SOURCE PIECES
+def source_piece(unit_current: float, kind: str, footprint: db.Box) -> Sketch:
+    """One unary source's segments in one column, drawn as in unit_source. The start piece has its top
+    contact on VDD and every other piece on IN. The end piece goes on into the cascode and D; every other
+    piece ends in OUT at the bottom contact."""
+    first, last = kind == "start", kind == "end"
+    geometry = source_geometry(kit, sizing.UNARY_WEIGHT, unit_current)
+    per_column = kit.UNARY_SOURCE.count
+    if geometry.source.count != per_column:
+        raise ValueError(f"a unary source of {geometry.source.count} segments is not one column of {per_column}")
+    sketch = Sketch(PIECE_CELLS[kind])
+    width, segment, cascode = nm(geometry.source.width), nm(geometry.source.length), nm(geometry.cascode.length)
+    size, endcap = rule("licon.size"), rule("poly.endcap")
+    enclosure = rule("implant.enclosure")
+
+    # COLUMN
+    ntap_left = rule("nwell.ntap_enclosure")
+    ntap_right = ntap_left + tap_width()
+    left = ntap_right + rule("difftap.space")
+    right = left + width
+    gate_contact = right + rule("licon.poly_pdiff_space")
+    poly_right = gate_contact + size + rule("licon.poly_enclosure_end")
+
+    # ROWS
+    ptap_bottom = enclosure
+    ptap_top = ptap_bottom + tap_width()
+    drain_bottom = ptap_top + rule("nwell.ptap_space") + rule("nwell.pdiff_enclosure")
+    cascode_bottom = drain_bottom + contact_length()
+    cascode_top = cascode_bottom + cascode
+    bands = []
+    bottom = cascode_top + rule("poly.space")
+    for _ in range(per_column):
+        bands.append((bottom, bottom + segment))
+        bottom += segment + rule("poly.space")
+    lowest, highest = bands[0][0], bands[-1][1]
+    top = highest + contact_length()
+    start = drain_bottom if last else lowest - contact_length()
+    sketch.rect("diff", left, start, right, top)
+
+    # GATES AND VBP
+    for low, high in bands:
+        sketch.rect("poly", left - endcap, low, poly_right, high)
+    middle = (lowest + highest) // 2
+    inset = rule("licon.poly_enclosure_end")
+    cuts = db.Box()
+    for low, high in bands:
+        cuts += poly_contact(sketch, gate_contact, high - inset - size if high < middle else low + inset, "y")
+    nitride_cut(sketch, cuts)
+    pads = {"VBP": via_pad(sketch, li_over(sketch, cuts, "y"), "y")}
+
+    # TAPS, TOP CONTACT ON VDD OR IN
+    ntap = db.Box(ntap_left, drain_bottom, ntap_right, top)
+    ntap_li, pads["VDD"] = tap(sketch, ntap)
+    source = end_contact(sketch, db.Box(left, highest, right, top), "top")
+    if first:
+        sketch.rect("li1", ntap_li.left, source.bottom, source.right, source.top)
+    ptap = db.Box(ntap_left, ptap_bottom, poly_right, ptap_top)
+    pads["VSS"] = tap(sketch, ptap)[1]
+
+    # CASCODE AND D, OR OUT
+    # OUT returns up beside the column and IN down beside OUT, so a link can reach either from either end.
+    returns = on_grid(pads["VBP"].center().x + _pad() + rule("met1.space"))
+    inlet = None if first else via_pad(sketch, source, "x")
+    if last:
+        sketch.rect("poly", left - endcap, cascode_bottom, poly_right, cascode_top)
+        cut = poly_contact(sketch, gate_contact, on_grid((cascode_bottom + cascode_top - size) // 2), "y")
+        nitride_cut(sketch, cut)
+        pads["VBC"] = via_pad(sketch, li_over(sketch, cut, "y"), "y")
+        drain = end_contact(sketch, db.Box(left, drain_bottom, right, cascode_bottom), "bottom")
+        pads["D"] = via_pad(sketch, drain, "x")
+    else:
+        outlet = via_pad(sketch, end_contact(sketch, db.Box(left, start, right, lowest), "bottom"), "x")
+        sketch.rect("met1", outlet.left, outlet.bottom, returns + _bar() // 2, outlet.top)
+        ceiling = top if inlet is None else inlet.bottom - rule("met1.space")
+        pads["OUT"] = vertical(sketch, "met1", outlet.bottom, ceiling, returns, _bar())
+    if inlet is not None:
+        down = returns + _line_pitch()
+        sketch.rect("met1", inlet.left, inlet.bottom, down + _bar() // 2, inlet.top)
+        pads["IN"] = vertical(sketch, "met1", pads["VSS"].top + rule("met1.space"), inlet.top, down, _bar())
+
+    # WELL AND IMPLANTS, AS IN UNIT_SOURCE
+    pdiff = db.Box(left, drain_bottom, right, top)
+    well = grow(pdiff, rule("nwell.pdiff_enclosure"), rule("nwell.pdiff_enclosure"))
+    sketch.box("nwell", well + grow(ntap, rule("nwell.ntap_enclosure"), rule("nwell.ntap_enclosure")))
+    split = on_grid((ntap_right + left) // 2)
+    nsdm = sketch.rect("nsdm", ntap.left - enclosure, ntap.bottom - enclosure, split, ntap.top + enclosure)
+    psdm = db.Region(db.Box(split, pdiff.bottom - enclosure, pdiff.right + enclosure, pdiff.top + enclosure))
+    psdm.insert(db.Box(ptap.left - enclosure, ptap.bottom - enclosure, ptap.right + enclosure, nsdm.bottom))
+    sketch.region("psdm", psdm)
+
+    # PORTS
+    for name, pad in pads.items():
+        port(sketch, name, pad)
+    sketch.box("boundary", footprint)
+    return sketch
+
+
+# GUARD RING
+def _spread(sketch: Sketch, layer: str, opening: db.Box, axis: str, size: int, space: int) -> None:
+    """Square cuts along axis from one end of opening to the other, the spare length shared among the gaps."""
+    length = opening.width() if axis == "x" else opening.height()
+    count = (length + space) // (size + space)
+    if count < 2:
+        raise ValueError(f"fewer than two {layer} cuts fit in {opening}")
+    step = (length - size) / (count - 1)
+    start = opening.left if axis == "x" else opening.bottom
+    across = on_grid((opening.bottom + opening.top - size) // 2 if axis == "x" else
+                     (opening.left + opening.right - size) // 2)
+    for index in range(count):
+        offset = start + on_grid(int(index * step))
+        if axis == "x":
+            sketch.rect(layer, offset, across, offset + size, across + size)
+        else:
+            sketch.rect(layer, across, offset, across + size, offset + size)
+
+
+def guard_ring(inner: db.Box) -> Sketch:
+    """Substrate taps in one closed loop around inner, with li and metal 1 over licons and mcons along the
+    whole loop. The bottom and top sides run the full width, and the cuts of the left and right sides start
+    one cut space past theirs, which keeps every cut's end enclosure inside the loop."""
+    sketch = Sketch("guard_ring")
+    band = tap_width()
+    outer = grow(inner, band, band)
+    sides = {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+             "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+             "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+             "right": db.Box(inner.right, inner.bottom, outer.right, inner.top)}
+    loop = db.Region()
+    for box in sides.values():
+        loop.insert(box)
+    sketch.region("tap", loop)
+    enclosure = rule("implant.enclosure")
+    implant = db.Region(grow(outer, enclosure, enclosure)) - db.Region(grow(inner, -enclosure, -enclosure))
+    sketch.region("psdm", implant)
+
+    # CUTS AND THEIR COVERS
+    side = rule("licon.diff_enclosure")
+    for layer, size, space, end, cover, cover_side in (
+            ("licon", rule("licon.size"), rule("licon.space"), rule("licon.tap_enclosure_end"), "li1",
+             (band - rule("licon.size")) // 2),
+            ("mcon", rule("mcon.size"), rule("mcon.space"), rule("met1.mcon_enclosure_end") + side, "met1",
+             side - rule("met1.mcon_enclosure"))):
+        inset = (band - size) // 2
+        for name, box in sides.items():
+            if name in ("bottom", "top"):
+                _spread(sketch, layer, grow(box, -end, -inset), "x", size, space)
+            else:
+                _spread(sketch, layer, grow(box, -inset, -(space - inset)), "y", size, space)
+        covered = db.Region(grow(outer, -cover_side, -cover_side)) - db.Region(grow(inner, cover_side, cover_side))
+        sketch.region(cover, covered)
+
+    # VSS
+    edge = side - rule("met1.mcon_enclosure")
+    port(sketch, "VSS", db.Box(outer.left + edge, outer.bottom + edge, outer.right - edge, inner.bottom - edge))
+    boundary(sketch)
+    return sketch
+
+
+# SLOTS
+class Grid:
+    """Slot boxes on one pitch, every slot the same way up."""
+
+    def __init__(self, rows: int, columns: int, footprint: db.Box, channel: int, gap: int):
+        self.rows, self.columns = rows, columns
+        self.width, self.height = footprint.width(), footprint.height()
+        self.pitch_x, self.pitch_y = self.width + channel, self.height + gap
+        self.middle = rows // 2 - 1
+
+    def trans(self, row: int, column: int) -> db.Trans:
+        return db.Trans(column * self.pitch_x, row * self.pitch_y)
+
+    def y(self, row: int, local: int) -> int:
+        return row * self.pitch_y + local
+
+    def box(self) -> db.Box:
+        right = (self.columns - 1) * self.pitch_x + self.width
+        return db.Box(0, 0, right, (self.rows - 1) * self.pitch_y + self.height)
+
+
+class Frame:
+    """Drawing in the coordinates of one slot."""
+
+    def __init__(self, sketch: Sketch, trans: db.Trans):
+        self.sketch, self.trans = sketch, trans
+
+    def point(self, x: int, y: int) -> db.Point:
+        return self.trans * db.Point(x, y)
+
+    def box(self, layer: str, box: db.Box) -> db.Box:
+        return self.sketch.box(layer, box.transformed(self.trans))
+
+    def via(self, x: int, y: int) -> db.Point:
+        centre = self.point(x, y)
+        via_at(self.sketch, centre)
+        return centre
+
+    def riser(self, pin: db.Box, y: int) -> db.Point:
+        """Metal 1 from pin along y to a via at y."""
+        self.box("met1", db.Box(pin.left, min(pin.bottom, y), pin.right, max(pin.top, y)))
+        return self.via(pin.center().x, y)
+
+
+def free_bands(sketch: Sketch) -> list[tuple[int, int]]:
+    """Heights across the whole cell where a metal 2 track keeps its spacing to the cell's own metal 2."""
+    space, height = rule("met2.space"), sketch.cell.bbox().height()
+    taken = sorted((polygon.bbox().bottom - space, polygon.bbox().top + space)
+                   for polygon in region(sketch, "met2").each())
+    bands, low = [], 0
+    for bottom, top in taken:
+        if bottom > low:
+            bands.append((low, bottom))
+        low = max(low, top)
+    if low < height:
+        bands.append((low, height))
+    return bands
+
+
+def full_tracks(sketch: Sketch) -> list[db.Box]:
+    """The cell's own metal 2 tracks across its whole width, from the bottom up."""
+    width = sketch.cell.bbox().width()
+    return sorted((shape.box for shape in sketch.shapes("met2").each() if shape.box.width() == width),
+                  key=lambda box: box.bottom)
+
+
+def escape(sketch: Sketch, pin: db.Box, pad: db.Box) -> db.Point:
+    """The nearest via position right of pin on its centre line from which metal 1 reaches back to pin, where
+    pad (about the origin) keeps its spacing to the cell's other metal 1 and metal 2."""
+    met1, met2 = region(sketch, "met1"), region(sketch, "met2")
+    others = met1.not_interacting(db.Region(pin))
+    y = pin.center().y
+    for x in range(on_grid(pin.center().x), sketch.cell.bbox().right, rule("grid")):
+        placed = pad.moved(db.Vector(x, y))
+        reach = db.Region(placed) + db.Region(db.Box(pin.left, pin.bottom, placed.right, pin.top))
+        if (reach.sized(rule("met1.space") - 1) & others).is_empty() and \
+                (db.Region(placed).sized(rule("met2.space") - 1) & met2).is_empty():
+            return db.Point(x, y)
+    raise ValueError(f"no via fits right of {pin}")
+
+
+# MATRIX
+def unary_matrix(config) -> list[Sketch]:
+    """The placed slots, the binary steering beside them and the guard ring around the slots, with their
+    wiring. Every row carries its own metal 2 tracks, which cross the ring to metal 3 spines on the left.
+    The decoder lines come from a channel below the ring and rise in metal 3 beside their column. Every
+    port is at the bottom edge."""
+    slots = placement(config)
+    unit_current = config.unit_current
+    unary = source_geometry(kit, sizing.UNARY_WEIGHT, unit_current)
+    for weight in config.binary_weights:
+        segment = source_geometry(kit, weight, unit_current).source
+        if (segment.width, segment.length) != (unary.source.width, unary.source.length):
+            raise ValueError(f"the segments of weight {weight} differ from the unary ones, which its pieces copy")
+    cell = current_cell(unit_current)
+    footprint = cell.cell.bbox()
+    dummy = dummy_source(unit_current, footprint)
+    pieces = {kind: source_piece(unit_current, kind, footprint) for kind in PIECE_CELLS}
+    steering = lsb_cell(unit_current, config.binary_bits)
+    top = Sketch("unary_matrix")
+    pad, pitch, line, line_pitch, bar = _pad(), _track_pitch(), _line(), _line_pitch(), _bar()
+    half = pad // 2
+    via2_reach = rule("via2.size") // 2 + rule("met2.via2_enclosure_end")
+
+    # PITCH
+    # The n-well at the top of a slot keeps the well spacing to the one above the substrate tap of the next.
+    unary_rows = sorted({slot.row for slot in slots.slots if slot.kind == "unary"})
+    channel = rule("met3.space") + len(unary_rows) * line_pitch
+    drawn = (cell, dummy, *pieces.values())
+    wells = [region(sketch, "nwell").bbox() for sketch in drawn]
+    below = min(well.bottom for well in wells)
+    above = footprint.top - max(well.top for well in wells)
+    taps = min(region(sketch, "tap").bbox().bottom for sketch in drawn)
+    gap = max(rule("nwell.space") - below - above, rule("nwell.ptap_space") - taps - above, 0)
+    grid = Grid(slots.rows, slots.columns, footprint, channel, -(-gap // rule("grid")) * rule("grid"))
+    extent = grid.box()
+
+    # TRACK HEIGHTS IN A SLOT
+    iout, ioutb = full_tracks(cell)[:2]
+    bands = free_bands(cell)
+    band_a = next(band for band in bands if band[0] >= ioutb.top)
+    band_b = bands[-1]
+
+    def in_band(band: tuple[int, int], index: int) -> int:
+        centre = band[0] + half + index * pitch
+        if centre + half > band[1]:
+            raise ValueError(f"track {index} does not fit between {band[0]} and {band[1]}")
+        return centre
+
+    def linked(index: int) -> int:
+        centre = grid.height - pitch - index * pitch
+        if centre - half < in_band(band_b, 2) + half + rule("met2.space"):
+            raise ValueError(f"link track {index} runs into the row tracks")
+        return centre
+
+    heights = {"IOUT": iout.center().y, "IOUTB": ioutb.center().y, "VSS": in_band(band_a, 0),
+               "VBC": in_band(band_a, 1), "VBP": in_band(band_b, 0), "VDD": in_band(band_b, 1),
+               "CLK": in_band(band_b, 2)}
+
+    # SLOTS
+    cells = {"unary": cell, "dummy": dummy, **pieces}
+    indexes = {kind: import_cell(top.layout, sketch.cell).cell_index() for kind, sketch in cells.items()}
+    local = {kind: pins(sketch) for kind, sketch in cells.items()}
+    kinds = {}
+    for slot in slots.slots:
+        kind = slot.kind
+        if kind == "piece":
+            last = config.unary_weight // slot.weight - 1
+            kind = "start" if slot.piece == 0 else "end" if slot.piece == last else "middle"
+        kinds[slot.row, slot.column] = kind
+        top.cell.insert(db.CellInstArray(indexes[kind], grid.trans(slot.row, slot.column)))
+
+    def frame(row: int, column: int) -> Frame:
+        return Frame(top, grid.trans(row, column))
+
+    # GUARD RING
+    margin = 2 * pitch
+    inner = grow(extent, margin, margin)
+    ring = guard_ring(inner)
+    top.cell.insert(db.CellInstArray(import_cell(top.layout, ring.cell).cell_index(), db.Trans()))
+    band = tap_width()
+    outer = grow(inner, band, band)
+
+    # SPINES
+    # IOUT and IOUTB lie next to the ring and the VSS spine, away from CLK.
+    spine_nets = ("IOUT", "IOUTB", "VSS", "VDD", "VBP", "VBC", "CLK")
+    spines = {net: outer.left - margin - line // 2 - index * line_pitch for index, net in enumerate(spine_nets)}
+    reach = {net: [] for net in spine_nets}
+
+    def track(net: str, y: int, right: int) -> None:
+        horizontal(top, "met2", spines[net] - via2_reach, right, y, pad)
+        via2_at(top, db.Point(spines[net], y))
+        reach[net].append(y)
+
+    # ROW TRACKS AND SLOT SUPPLIES
+    # The substrate taps along the bottom of a row are joined in metal 1 right into the guard ring.
+    chains = [slots.pieces(weight) for weight in config.binary_weights]
+    steering_row = next(row for row in unary_rows if row > grid.middle + 1)
+    steering_tracks = {}
+    for row in range(grid.rows):
+        row_kinds = {kinds[row, column] for column in range(grid.columns)}
+        nets = {"VDD"}
+        if "unary" in row_kinds:
+            nets |= {"IOUT", "IOUTB", "VSS", "VBC", "VBP", "CLK"}
+        if row_kinds & set(PIECE_CELLS):
+            nets.add("VBP")
+        if "end" in row_kinds:
+            nets.add("VBC")
+        for net in sorted(nets, key=lambda net: heights[net]):
+            y = grid.y(row, heights[net])
+            track(net, y, extent.right)
+            if row == steering_row:
+                steering_tracks[net] = y
+        vss = local["dummy"]["VSS"]
+        rail = db.Box(0, vss.bottom, 0, vss.top).transformed(grid.trans(row, 0))
+        top.rect("met1", inner.left - band // 2, rail.bottom, inner.right + band // 2, rail.top)
+
+        for column in range(grid.columns):
+            kind, place = kinds[row, column], frame(row, column)
+            pads = local[kind]
+            place.via(pads["VDD"].center().x, heights["VDD"])
+            if kind != "dummy":
+                place.riser(pads["VBP"], heights["VBP"])
+            if kind in ("unary", "end"):
+                place.riser(pads["VBC"], heights["VBC"])
+            if kind == "unary":
+                place.riser(pads["CLK"], heights["CLK"])
+            if kind in PIECE_CELLS:
+                # VDD along the right edge of a piece keeps its link wiring apart from the decoder lines
+                # in the channel beside it.
+                shield = grid.width - bar // 2
+                bottom = vss.top + rule("met1.space")
+                place.box("met1", db.Box(shield - bar // 2, bottom, grid.width, pads["VDD"].top))
+                place.via(shield, heights["VDD"])
+
+    # PIECE LINKS
+    # Each link has a track of its own, between VDD shields, at the top of the lower middle row. A piece
+    # of the lower row is reached on its returns there, and one of the upper row through metal 3 from the
+    # foot of its returns.
+    links = [(upper, lower) for chain in chains for upper, lower in zip(chain, chain[1:])]
+    lower_row = grid.middle
+    for index in range(len(links) + 1):
+        local_y = linked(2 * index)
+        track("VDD", grid.y(lower_row, local_y), extent.right)
+        for column in range(grid.columns):
+            frame(lower_row, column).via(local["dummy"]["VDD"].center().x, local_y)
+
+    def reach_link(slot: Slot, name: str, y: int) -> db.Point:
+        place = frame(slot.row, slot.column)
+        wire = local[kinds[slot.row, slot.column]][name]
+        if slot.row == lower_row:
+            return place.via(wire.center().x, y)
+        foot = place.point(wire.center().x, wire.bottom + half)
+        stack_at(top, foot)
+        end = db.Point(foot.x, grid.y(lower_row, y))
+        via2_at(top, end)
+        vertical(top, "met3", foot.y, end.y, foot.x, line)
+        return end
+
+    for index, (upper, lower) in enumerate(links):
+        local_y = linked(2 * index + 1)
+        start, end = reach_link(upper, "OUT", local_y), reach_link(lower, "IN", local_y)
+        horizontal(top, "met2", min(start.x, end.x) - via2_reach, max(start.x, end.x) + via2_reach, start.y, pad)
+
+    # BINARY STEERING
+    # The cell sits beside the ring just under the tracks of node D. Its supplies, clock and outputs rise
+    # in metal 3 to the tracks of the unary row above the pieces.
+    jumpers = ("IOUT", "IOUTB", "VSS", "VDD", "CLK")
+    jumper_x = {net: outer.right + margin + line // 2 + index * line_pitch for index, net in enumerate(jumpers)}
+    steering_pads = pins(steering)
+    steering_iout, steering_ioutb, steering_clock = full_tracks(steering)[:3]
+    drains = [grid.y(chain[-1].row, in_band(band_a, 2 + index)) for index, chain in enumerate(chains)]
+    exits = {"VSS": steering_iout.bottom - rule("met2.space") - half, "IOUT": steering_iout.center().y,
+             "IOUTB": steering_ioutb.center().y, "CLK": steering_clock.center().y,
+             "VDD": steering_clock.top + rule("met2.space") + half}
+    origin = db.Vector(jumper_x[jumpers[-1]] + line // 2 + margin, min(drains) - pitch - max(exits.values()))
+    top.cell.insert(db.CellInstArray(import_cell(top.layout, steering.cell).cell_index(), db.Trans(origin)))
+    for net in jumpers:
+        y, start = exits[net] + origin.y, origin.x
+        if net in ("VSS", "VDD"):
+            strap = steering_pads[net].moved(origin)
+            start = origin.x - half - rule("met1.space")
+            via_at(top, db.Point(start, y))
+            top.rect("met1", start, min(strap.bottom, y), strap.left + bar, max(strap.top, y))
+        horizontal(top, "met2", start, jumper_x[net] - via2_reach, y, pad)
+        target = steering_tracks[net]
+        horizontal(top, "met2", extent.right, jumper_x[net] + via2_reach, target, pad)
+        for level in (y, target):
+            via2_at(top, db.Point(jumper_x[net], level))
+        vertical(top, "met3", y, target, jumper_x[net], line)
+
+    # NODE D OF THE BINARY SOURCES
+    for index, chain in enumerate(chains):
+        end = chain[-1]
+        start = frame(end.row, end.column).riser(local["end"]["D"], in_band(band_a, 2 + index))
+        drop = steering_pads[f"D{end.weight}"].center() + origin
+        horizontal(top, "met2", start.x - half, drop.x + via2_reach, start.y, pad)
+        for point in (db.Point(drop.x, start.y), drop):
+            via2_at(top, point)
+        vertical(top, "met3", start.y, drop.y, drop.x, line)
+
+    # DECODER LINES
+    # Line T[k] comes from its pin on the bottom edge to its own track in the channel under the ring, and
+    # rises in the lane of its row beside the column of the cell it drives.
+    count = config.unary_cells
+    din = local["unary"]["DIN"]
+    exit_point = escape(cell, din, db.Box(-half, -half, half, half))
+    rises = {}
+    for slot in slots.unary():
+        place = frame(slot.row, slot.column)
+        place.box("met1", db.Box(din.left, din.bottom, exit_point.x, din.top))
+        centre = place.via(exit_point.x, exit_point.y)
+        lane = unary_rows.index(slot.row)
+        x = slot.column * grid.pitch_x + grid.width + rule("met3.space") + lane * line_pitch + line // 2
+        horizontal(top, "met2", centre.x - half, x + via2_reach, centre.y, pad)
+        via2_at(top, db.Point(x, centre.y))
+        rises[slot.index] = db.Point(x, centre.y)
+    channel_top = outer.bottom - margin - half
+    edge = channel_top - (count - 1) * pitch - half - margin
+    for index in range(count):
+        rise = rises[index]
+        level = channel_top - (count - 1 - index) * pitch
+        pin_x = on_grid(extent.right * (2 * index + 1) // (2 * count))
+        stub = vertical(top, "met1", edge, level + half, pin_x, pad)
+        via_at(top, db.Point(pin_x, level))
+        horizontal(top, "met2", min(pin_x, rise.x) - via2_reach, max(pin_x, rise.x) + via2_reach, level, pad)
+        via2_at(top, db.Point(rise.x, level))
+        vertical(top, "met3", level, rise.y, rise.x, line)
+        port(top, f"T{index}", db.Box(stub.left, edge, stub.right, edge + pad))
+
+    def edge_pin(net: str, x: int) -> int:
+        """A port on metal 1 at the bottom edge under a metal 3 line at x; returns the height of its via 2."""
+        centre = db.Point(x, edge + line // 2)
+        stack_at(top, centre)
+        port(top, net, top.rect("met1", x - half, edge, x + half, centre.y + half))
+        return centre.y
+
+    # STEERING DATA
+    steering_exit = db.Box(-via2_reach, -half, via2_reach, half)
+    for weight in config.binary_weights:
+        pin = steering_pads[f"DIN{weight}"]
+        point = escape(steering, pin, steering_exit) + origin
+        moved = pin.moved(origin)
+        top.rect("met1", moved.left, moved.bottom, point.x, moved.top)
+        stack_at(top, point)
+        vertical(top, "met3", edge_pin(f"DIN{weight}", point.x), point.y, point.x, line)
+
+    # GUARD RING TO VSS
+    tie = db.Point(inner.left - band // 2, (inner.bottom + extent.bottom) // 2)
+    via_at(top, tie)
+    horizontal(top, "met2", spines["VSS"] - via2_reach, tie.x, tie.y, pad)
+    via2_at(top, db.Point(spines["VSS"], tie.y))
+    reach["VSS"].append(tie.y)
+
+    # SPINES DOWN TO THEIR PORTS
+    for net, x in spines.items():
+        vertical(top, "met3", edge_pin(net, x), max(reach[net]) + line // 2, x, line)
+    boundary(top)
+    return [dummy, ring, top]
+
+
+def draw_all(config) -> dict[str, tuple[db.Layout, db.Cell]]:
+    sketches = unary_matrix(config)
+    return {sketch.cell.name: (sketch.layout, sketch.cell) for sketch in sketches}
