@@ -54,7 +54,7 @@ First review
      - The ring check asked for one polygon with one hole on the contact layer, so a correct guard ring of separate cuts failed.
      - low
      - One closed loop with one hole on the tap diffusion, ``li1`` (SKY130) and metal 1, and the contacts checked by their gaps along the loop.
-     - not built yet: the ring check and the ``guard_ring_gap`` fault (issue 12)
+     - ``make check-rings`` (``checkercell/checks/rings.py``, one loop with one hole on each conducting layer and contact gaps along the loop) and its tests; the ``guard_ring_gap`` fault, caught on both kits (``doc/unary_matrix.md``)
    * - 9
      - A 12 um by 30 um slot in a 6 by 10 grid is about 22,000 um2 on SKY130 before the decoder, bias and guard ring, against the 20,000 um2 stretch row.
      - low
@@ -114,7 +114,7 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - The series links between the pieces of a binary source are slow, high-impedance nodes. The middle link of the SKY130 1-LSB stack has about 160 fF and 0.8 us, and 2.5 fF of CLK coupling moves the 1-LSB current by about 0.28 LSB at every edge, with 0.15 LSB left after 500 ns. No bench saw it, since settling steps between codes 64 and 192 with D[2:0] at 0 and linearity is a DC sweep.
      - medium
      - The links run in tracks of their own between VDD shields and cross CLK and the decoder lines at right angles, and the pieces of one source take neighbouring slots where the placement allows. A settling step between codes 63 and 191 is held to the same 500 ns.
-     - the own row ``settling_binary`` of both configurations, listed now and pending until its bench passes (issue 14); the link routing (issue 12)
+     - the own row ``settling_binary`` of both configurations, pending until its bench passes (issue 14); the links run on tracks of their own between VDD shields in the channel between the middle rows on both kits (``doc/unary_matrix.md``)
    * - 3
      - The area estimate came from a 200 um2 slot that is not drawn. The working slot of 12 um by 30 um gives 28,800 um2 for the 80 slots and about 35,000 um2 for the block, against 21,000 um2 in the plan.
      - low
