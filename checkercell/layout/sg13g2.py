@@ -287,6 +287,17 @@ def series(drawing: Drawing, columns: list[Device]) -> tuple[db.Box, db.Box]:
     return ends[0][0], ends[-1][1]
 
 
+def well_tie(drawing: Drawing, first: Device, metal: list[db.Box]) -> Device:
+    """An ntap1 west of the first source column, as close as its rules and the given Metal1 allow."""
+    return place_tap(drawing, "ntap1", ntap_params(), db.Trans.R90, WEST, first.box("gatpoly").center().y, [
+        ("activ", first.box("activ").left, _rule("Act.b")),
+        ("nbulay", first.box("activ").left, 0),
+        ("activ", first.box("psd").left, _rule("pSD.d1")),
+        ("activ", first.box("gatpoly").left, _rule("Gat.d")),
+        ("metal1", _reach(metal, WEST), _rule("M1.b")),
+    ])
+
+
 # CELLS
 def ntap_params() -> dict[str, str]:
     # ntap1 is drawn NBL.a wide, as signoff's notes on IHP ask. These cells also passed at the PCell's 0.78 um.
@@ -318,14 +329,7 @@ def unit_source(weight: int, unit_current: float) -> tuple[db.Layout, db.Cell]:
     drawing.pin("D", _lengthened(cascode.contacts()[0], SOUTH))
 
     # WELL TIE AND VDD
-    first = columns[0]
-    ntap = place_tap(drawing, "ntap1", ntap_params(), upright, WEST, first.box("gatpoly").center().y, [
-        ("activ", first.box("activ").left, _rule("Act.b")),
-        ("nbulay", first.box("activ").left, 0),
-        ("activ", first.box("psd").left, _rule("pSD.d1")),
-        ("activ", drawing.reach("gatpoly", WEST), _rule("Gat.d")),
-        ("metal1", _reach(drawing.metal, WEST), _rule("M1.b")),
-    ])
+    ntap = well_tie(drawing, columns[0], drawing.metal)
     devices = [*columns, cascode]
     check_latchup([ntap.box("activ")], devices)
     well = cover(drawing, "nwell", [*devices, ntap])

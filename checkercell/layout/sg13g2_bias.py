@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from checkercell.kits import sg13g2 as kit
-from checkercell.layout.sg13g2 import (EAST, NORTH, SOUTH, WEST, Device, Drawing, _mos, _reach,
-                                       _register_pcells, _rule, _widened, check_latchup, gate_contact, ntap_params,
-                                       place_tap, series, source_columns, unit_source)
+from checkercell.layout.sg13g2 import (EAST, NORTH, SOUTH, Device, Drawing, _mos, _reach, _register_pcells,
+                                       _rule, _widened, check_latchup, gate_contact, series, source_columns,
+                                       unit_source, well_tie)
 from checkercell.sizing import UNARY_WEIGHT, source_geometry
 
 
@@ -92,13 +92,7 @@ def bias_mirror(unit_current: float) -> tuple[db.Layout, db.Cell]:
 
     first = columns[0]
     column_metal = [box for column in columns for box in column.boxes("metal1")] + pads
-    ntap = place_tap(drawing, "ntap1", ntap_params(), upright, WEST, first.box("gatpoly").center().y, [
-        ("activ", first.box("activ").left, _rule("Act.b")),
-        ("nbulay", first.box("activ").left, 0),
-        ("activ", first.box("psd").left, _rule("pSD.d1")),
-        ("activ", first.box("gatpoly").left, _rule("Gat.d")),
-        ("metal1", _reach(column_metal, WEST), _rule("M1.b")),
-    ])
+    ntap = well_tie(drawing, first, column_metal)
     tie = ntap.box("metal1")
     spine = drawing.draw("metal1", db.Box(tie.left, well.bottom, tie.right, well.top))
     drawing.draw("metal1", db.Box(spine.left, entry.bottom, entry.right, entry.top))

@@ -3,9 +3,9 @@ import math
 import klayout.db as db
 
 from checkercell.kits import sg13g2 as kit
-from checkercell.layout.sg13g2 import (EAST, SOUTH, WEST, Drawing, _area_rule, _lengthened, _mos, _reach,
+from checkercell.layout.sg13g2 import (EAST, SOUTH, Drawing, _area_rule, _lengthened, _mos, _reach,
                                        _register_pcells, _rule, _snap_down, _snap_up, check_latchup, cover,
-                                       gate_contact, ntap_params, place_tap, series, source_columns, unit_source)
+                                       gate_contact, series, source_columns, unit_source, well_tie)
 from checkercell.layout.sg13g2_steering import current_cell, lsb_cell
 from checkercell.sequence import placement
 from checkercell.sizing import UNARY_WEIGHT, source_geometry
@@ -201,13 +201,7 @@ def source_piece(unit_current: float, kind: str, footprint: db.Box) -> tuple[tup
 
     # WELL TIE AND VDD
     first = columns[0]
-    ntap = place_tap(drawing, "ntap1", ntap_params(), upright, WEST, first.box("gatpoly").center().y, [
-        ("activ", first.box("activ").left, _rule("Act.b")),
-        ("nbulay", first.box("activ").left, 0),
-        ("activ", first.box("psd").left, _rule("pSD.d1")),
-        ("activ", drawing.reach("gatpoly", WEST), _rule("Gat.d")),
-        ("metal1", _reach(drawing.metal, WEST), _rule("M1.b")),
-    ])
+    ntap = well_tie(drawing, first, drawing.metal)
     check_latchup([ntap.box("activ")], devices)
     well = cover(drawing, "nwell", [*devices, ntap])
     cover(drawing, "psd", devices)

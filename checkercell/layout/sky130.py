@@ -15,6 +15,23 @@ def _well(sketch: Sketch, pdiff: db.Box, ntap: db.Box) -> None:
     sketch.box("nwell", well + grow(ntap, rule("nwell.ntap_enclosure"), rule("nwell.ntap_enclosure")))
 
 
+def source_rows(segment: int, cascode: int, count: int) -> tuple[int, int, int, int, int, list[tuple[int, int]]]:
+    """Heights in a source column from the bottom: the substrate tap, the drain contact, the cascode and
+    count gate bands of length segment. Returns the tap's bottom and top, the drain's bottom, the
+    cascode's bottom and top, and each band's bottom and top."""
+    ptap_bottom = rule("implant.enclosure")
+    ptap_top = ptap_bottom + tap_width()
+    drain_bottom = ptap_top + rule("nwell.ptap_space") + rule("nwell.pdiff_enclosure")
+    cascode_bottom = drain_bottom + contact_length()
+    cascode_top = cascode_bottom + cascode
+    bands = []
+    bottom = cascode_top + rule("poly.space")
+    for _ in range(count):
+        bands.append((bottom, bottom + segment))
+        bottom += segment + rule("poly.space")
+    return ptap_bottom, ptap_top, drain_bottom, cascode_bottom, cascode_top, bands
+
+
 def unit_source(weight: int, unit_current: float) -> Sketch:
     """The source segments in a serpentine of diffusion columns under shared gate bands, each column
     as long as the unary source. The last column runs on into the cascode and ends in D at the bottom."""
@@ -39,16 +56,7 @@ def unit_source(weight: int, unit_current: float) -> Sketch:
     poly_right = gate_contact + size + rule("licon.poly_enclosure_end")
 
     # ROWS
-    ptap_bottom = enclosure
-    ptap_top = ptap_bottom + tap_width()
-    drain_bottom = ptap_top + rule("nwell.ptap_space") + rule("nwell.pdiff_enclosure")
-    cascode_bottom = drain_bottom + contact_length()
-    cascode_top = cascode_bottom + cascode
-    bands = []
-    bottom = cascode_top + rule("poly.space")
-    for _ in range(per_column):
-        bands.append((bottom, bottom + segment))
-        bottom += segment + rule("poly.space")
+    ptap_bottom, ptap_top, drain_bottom, cascode_bottom, cascode_top, bands = source_rows(segment, cascode, per_column)
     lowest, highest = bands[0][0], bands[-1][1]
 
     # DIFFUSION

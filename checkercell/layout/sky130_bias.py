@@ -237,7 +237,7 @@ def bias_mirror(unit_current: float) -> Sketch:
     # IREF
     d, vbp = pads["D"], pads["VBP"]
     riser = sketch.rect("met1", d.center().x - track // 2, d.bottom, d.center().x + track // 2, vbp.top)
-    stub = sketch.rect("met1", riser.left, vbp.bottom, vbp.right, vbp.top)
+    sketch.rect("met1", riser.left, vbp.bottom, vbp.right, vbp.top)
     cross(sketch, vbp.center(), copy_gate.center())
     iref = sketch.rect("met1", copy_gate.left, vbp.bottom, cap_iref_pad.right, vbp.top)
     join(sketch, copy_gate, iref)

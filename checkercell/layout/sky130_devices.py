@@ -221,3 +221,13 @@ def wire(sketch: Sketch, layer: str, start: db.Point, end: db.Point, width: int)
     box = db.Box(min(start.x, end.x) - half, min(start.y, end.y) - half,
                  max(start.x, end.x) + half, max(start.y, end.y) + half)
     return sketch.box(layer, box)
+
+
+def via2_at(sketch: Sketch, centre: db.Point) -> tuple[db.Box, db.Box]:
+    """One via 2 centred on centre, its metal 2 pad long along x; returns the metal 2 and metal 3 pads."""
+    size = rule("via2.size")
+    left, bottom = on_grid(centre.x - size // 2), on_grid(centre.y - size // 2)
+    cut = sketch.rect("via2", left, bottom, left + size, bottom + size)
+    lower = grow(cut, rule("met2.via2_enclosure_end"), rule("met2.via2_enclosure"))
+    upper = grow(cut, rule("met3.via2_enclosure"), rule("met3.via2_enclosure"))
+    return sketch.box("met2", lower), sketch.box("met3", upper)

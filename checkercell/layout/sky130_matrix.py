@@ -2,10 +2,10 @@ import klayout.db as db
 
 from checkercell import sizing
 from checkercell.kits import sky130 as kit
-from checkercell.layout.sky130 import unit_source
+from checkercell.layout.sky130 import source_rows, unit_source
 from checkercell.layout.sky130_devices import (
     Sketch, boundary, contact_length, end_contact, grow, li_over, nitride_cut, nm, on_grid, poly_contact, port,
-    rule, tap, tap_width, via_at, via_pad,
+    rule, tap, tap_width, via2_at, via_at, via_pad,
 )
 from checkercell.layout.sky130_steering import current_cell, lsb_cell
 from checkercell.sequence import Slot, placement
@@ -38,16 +38,6 @@ def _bar() -> int:
 
 
 # VIAS AND WIRES
-def via2_at(sketch: Sketch, centre: db.Point) -> tuple[db.Box, db.Box]:
-    """One via 2 centred on centre, its metal 2 pad long along x; returns the metal 2 and metal 3 pads."""
-    size = rule("via2.size")
-    left, bottom = on_grid(centre.x - size // 2), on_grid(centre.y - size // 2)
-    cut = sketch.rect("via2", left, bottom, left + size, bottom + size)
-    lower = grow(cut, rule("met2.via2_enclosure_end"), rule("met2.via2_enclosure"))
-    upper = grow(cut, rule("met3.via2_enclosure"), rule("met3.via2_enclosure"))
-    return sketch.box("met2", lower), sketch.box("met3", upper)
-
-
 def stack_at(sketch: Sketch, centre: db.Point) -> db.Box:
     """Via and via 2 on top of each other; returns the metal 1 pad."""
     met1 = via_at(sketch, centre)[0]
@@ -138,16 +128,7 @@ def source_piece(unit_current: float, kind: str, footprint: db.Box) -> Sketch:
     poly_right = gate_contact + size + rule("licon.poly_enclosure_end")
 
     # ROWS
-    ptap_bottom = enclosure
-    ptap_top = ptap_bottom + tap_width()
-    drain_bottom = ptap_top + rule("nwell.ptap_space") + rule("nwell.pdiff_enclosure")
-    cascode_bottom = drain_bottom + contact_length()
-    cascode_top = cascode_bottom + cascode
-    bands = []
-    bottom = cascode_top + rule("poly.space")
-    for _ in range(per_column):
-        bands.append((bottom, bottom + segment))
-        bottom += segment + rule("poly.space")
+    ptap_bottom, ptap_top, drain_bottom, cascode_bottom, cascode_top, bands = source_rows(segment, cascode, per_column)
     lowest, highest = bands[0][0], bands[-1][1]
     top = highest + contact_length()
     start = drain_bottom if last else lowest - contact_length()

@@ -1,10 +1,7 @@
 """Full-scale drift over the output range: python -m checkercell.measure.compliance [--folder DIR]."""
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from checkercell.measure.tables import MeasureError, read_table
+from checkercell.measure.tables import MeasureError, command, read_table
 
 FULL_SCALE_LSB = 255
 
@@ -19,23 +16,15 @@ def drift_lsb(voltages: list[float], currents: list[float]) -> float:
     return (max(currents) - min(currents)) / lsb
 
 
+def _figures(args) -> dict[str, float]:
+    table = read_table(args.folder / "compliance.txt")
+    if len(table) != 2:
+        raise MeasureError(f"compliance.txt must hold the output voltage and one current, got {', '.join(table)}")
+    return {"fs_drift_lsb": drift_lsb(*table.values())}
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m checkercell.measure.compliance")
-    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    args = parser.parse_args(argv)
-    if args.folder is None:
-        print("error: no run folder, set SIGNOFF_DIR or --folder", file=sys.stderr)
-        return 2
-    try:
-        table = read_table(args.folder / "compliance.txt")
-        if len(table) != 2:
-            raise MeasureError(f"compliance.txt must hold the output voltage and one current, got {', '.join(table)}")
-        value = drift_lsb(*table.values())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"fs_drift_lsb = {value:.6g}")
-    return 0
+    return command("python -m checkercell.measure.compliance", argv, _figures)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Crossing margin of a switch pair: python -m checkercell.measure.crossing [--weights 1 2 4] [--folder DIR]."""
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from checkercell.measure.tables import MeasureError, read_table
+from checkercell.measure.tables import MeasureError, command, read_table
 
 PASSED_FRACTION = 0.99      # of the current with both gates at 0 V
 
@@ -74,29 +72,20 @@ def worst(figures: dict[str, dict[str, float]]) -> str:
     return min(figures, key=lambda key: figures[key]["margin_mv"])
 
 
+def _figures(args) -> dict[str, float]:
+    if not args.weights:
+        return measure(args.folder)
+    by_weight = {weight: measure(args.folder, f"_{weight}") for weight in args.weights}
+    figures = {name.replace("_", f"_{weight}_", 1): value
+               for weight, values in by_weight.items() for name, value in values.items()}
+    figures.update(by_weight[worst(by_weight)])
+    return figures
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m checkercell.measure.crossing")
-    parser.add_argument("--weights", nargs="+", type=int, help="binary cells, read from files with the weight as suffix")
-    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    args = parser.parse_args(argv)
-    if args.folder is None:
-        print("error: no run folder, set SIGNOFF_DIR or --folder", file=sys.stderr)
-        return 2
-    try:
-        if not args.weights:
-            figures = measure(args.folder)
-        else:
-            by_weight = {weight: measure(args.folder, f"_{weight}") for weight in args.weights}
-            for weight, values in by_weight.items():
-                for name, value in values.items():
-                    print(f"{name.replace('_', f'_{weight}_', 1)} = {value:.6g}")
-            figures = by_weight[worst(by_weight)]
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    weights = lambda parser: parser.add_argument(
+        "--weights", nargs="+", type=int, help="binary cells, read from files with the weight as suffix")
+    return command("python -m checkercell.measure.crossing", argv, _figures, weights)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 """Static linearity from a code sweep: python -m checkercell.measure.linearity [--folder DIR]."""
-import argparse
-import os
 import sys
 from pathlib import Path
 
-from checkercell.measure.tables import MeasureError, read_table
+from checkercell.measure.tables import MeasureError, command, read_table
 
 CODES = 256
 
@@ -40,20 +38,8 @@ def sweep(path: Path) -> list[float]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m checkercell.measure.linearity")
-    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    args = parser.parse_args(argv)
-    if args.folder is None:
-        print("error: no run folder, set SIGNOFF_DIR or --folder", file=sys.stderr)
-        return 2
-    try:
-        values = figures(sweep(args.folder / "linearity.txt"))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command("python -m checkercell.measure.linearity", argv,
+                   lambda args: figures(sweep(args.folder / "linearity.txt")))
 
 
 if __name__ == "__main__":

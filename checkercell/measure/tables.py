@@ -1,4 +1,7 @@
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -34,3 +37,24 @@ def _is_number(text: str) -> bool:
         return math.isfinite(float(text))
     except ValueError:
         return False
+
+
+def command(prog: str, argv, measure, options=None) -> int:
+    """The command line of a bench's post script: reads the run folder ($SIGNOFF_DIR or --folder), prints
+    each figure as name = value and exits 1 when the measurement fails, 2 without a folder."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    if options:
+        options(parser)
+    args = parser.parse_args(argv)
+    if args.folder is None:
+        print("error: no run folder, set SIGNOFF_DIR or --folder", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
