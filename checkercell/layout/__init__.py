@@ -4,8 +4,8 @@ import klayout.db as db
 
 
 PARTS = {
-    "sky130": ("sky130", "sky130_steering", "sky130_bias", "sky130_logic", "sky130_matrix"),
-    "sg13g2": ("sg13g2", "sg13g2_steering", "sg13g2_bias", "sg13g2_logic", "sg13g2_matrix"),
+    "sky130": ("sky130", "sky130_steering", "sky130_bias", "sky130_logic", "sky130_matrix", "sky130_block"),
+    "sg13g2": ("sg13g2", "sg13g2_steering", "sg13g2_bias", "sg13g2_logic", "sg13g2_matrix", "sg13g2_block"),
 }
 
 
