@@ -1,0 +1,47 @@
+# trimdac8
+
+`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its static and dynamic rows are not measured in sign-off yet, and this note says why.
+
+| Port | Direction | SKY130 edge | SG13G2 edge |
+|---|---|---|---|
+| VDD, VSS | supply | bottom, metal 1 | top, metal 2 |
+| IREF | 80 nA sunk by the user | bottom, metal 1 | top, metal 2 |
+| CLK | input | bottom, metal 1 | top, metal 2 |
+| D0 to D2 | input | bottom, metal 1 | bottom, metal 2 |
+| D3 to D7 | input | bottom, metal 1 | left, metal 1 |
+| IOUT, IOUTB | output | bottom, metal 1 | top, metal 2 |
+
+## Floorplan
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| decoder | below the matrix, T lines through a 4.1 um channel of seven metal 2 tracks | below the matrix, T lines through a channel of 31 metal 3 tracks |
+| data buffers | at the end of the decoder's gate row, on its rails | abutting the decoder's east end |
+| bias mirror | left of the matrix, beside its VBP and VBC pins | east of the matrix trunks, above `lsb_cell` |
+| IOUT, IOUTB | straight down about 11 um from the matrix, between the VSS spine and a VSS shield | straight out of the matrix trunks at the top edge |
+| size | 122.88 x 313.54 um, 38,528 um2 | 153.22 x 288.76 um, 44,242 um2 |
+| devices | 1,060 | 971 (975 drawn, the four shorted dummies of the bias dropped by LVS) |
+
+The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` at commit 17f9923 (21 December 2026). Both are over the 20,000 um2 stretch row, which prints unmet. The slot is the lever: on SKY130 about 15 um of the logic column in every current cell is empty and the decoder channels add about a third to the matrix width (see the matrix note). SG13G2's matrix carries 288 fF of wiring on IOUT and 335 fF on IOUTB, 178 fF of it IOUT to IOUTB along the rails, against the plan's 200 fF budget for all of IOUT. The settling bench will show whether this matters.
+
+## Static linearity on the schematic
+
+`benches/linearity.sp` sweeps all 256 codes in one DC analysis with CLK high, and `checkercell/measure/linearity.py` prints DNL and INL against the end-point line, full scale and monotonicity. `benches/compliance.sp` and `checkercell/measure/compliance.py` give the full-scale drift. Both measurements have their tests (hand-made currents: a single step error, a bow, a non-monotonic step, the worst in both orders, a resistor of known conductance, values either side of the limits, and bad files).
+
+One run of the linearity bench on the schematic at `tt` with nominal devices (`signoff sim signoff/<scratch configuration> linearity --schematic --corner tt --samples 0`, not a sign-off):
+
+| Figure | SKY130 | SG13G2 | Limit |
+|---|---|---|---|
+| DNL, largest | 0.147 LSB | 0.020 LSB | 0.5 |
+| DNL, least | -0.026 LSB | -0.097 LSB | -0.5 |
+| INL, largest | 0.142 LSB | 0.093 LSB | 1 |
+| INL, least | -0.142 LSB | -0.093 LSB | -1 |
+| full scale | 2.549 uA | 2.517 uA | 2.304 to 2.816 |
+| monotonic | yes | yes | |
+| wall time of the run, on a machine shared with other runs | 9 min 43 s | 17 min 16 s | about 30 s planned |
+
+The largest DNL steps sit at the binary-to-unary carries (codes 8, 16, 24 and so on), 0.147 LSB on SKY130 and -0.097 LSB on SG13G2. The sizing study predicts the same carry from its source currents at `tt`, (I8 - I1 - I2 - I4) / LSB - 1 = 0.148 LSB on SKY130 and -0.101 LSB on SG13G2, so the DNL arithmetic agrees with a second simulation within 0.004 LSB. The carry is what the binary trim is for, and it is not done yet.
+
+## Why the static rows are not in sign-off yet
+
+A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in the plan's CI budget, and signoff runs it 43 times a kit. Every code step of the DC sweep needs ngspice's dynamic gmin stepping, about 780 Newton iterations and 3 s for the SG13G2 block. A single current cell with DIN stepped from 0 V to VDD already needs it, while its latch and buffers alone, and its source and switch pair driven from ideal gate voltages, do not. The same staircase as a transient cost about 2.7 s a code. Raising the iteration limit, gmin steps, a shunt conductance, a looser reltol and leaving out the hsa compatibility mode changed little. Until a faster formulation is found, the linearity and compliance benches are not listed in the configurations, and the static rows, the binary trim and the `half_width_source` fault stay pending.
