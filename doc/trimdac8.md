@@ -44,4 +44,10 @@ The largest DNL steps sit at the binary-to-unary carries (codes 8, 16, 24 and so
 
 ## Why the static rows are not in sign-off yet
 
-A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in the plan's CI budget, and signoff runs it 43 times a kit. Every code step of the DC sweep needs ngspice's dynamic gmin stepping, about 780 Newton iterations and 3 s for the SG13G2 block. A single current cell with DIN stepped from 0 V to VDD already needs it, while its latch and buffers alone, and its source and switch pair driven from ideal gate voltages, do not. The same staircase as a transient cost about 2.7 s a code. Raising the iteration limit, gmin steps, a shunt conductance, a looser reltol and leaving out the hsa compatibility mode changed little. Until a faster formulation is found, the linearity and compliance benches are not listed in the configurations, and the static rows, the binary trim and the `half_width_source` fault stay pending.
+A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in the plan's CI budget, and signoff runs it 43 times a kit. A Newton iteration on the whole block costs about 5 ms on SKY130 and 6.5 ms on SG13G2, so 60 s a run leaves about 30 iterations a code, and the present deck needs about 730 to 780. The cause differs between the kits, from short ngspice runs on single cells and on the block:
+
+- On SKY130 the sweep gets no carry-over from one point to the next. Under the kit's `ngbehavior=hsa`, which signoff sets, every DC sweep point is solved as a new operating point with gmin stepping, even when nothing changes: a sweep of a source connected to nothing cost about 185 iterations a point on one cell, and 3 to 23 with only that line removed. No code order or sub-stepping inside a DC sweep can help there.
+- On SG13G2 the sweep does carry over, but Newton fails at node D of any cell that switches: while the latch output ripples through the buffers one iteration at a time, SW and SWB are briefly not complementary and the high-impedance node D jumps. A step of DIN then falls back to an operating point with gmin stepping. A 1 GOhm path on D, s0 or SW removes the failure on one cell, which shows the node but is no fix, since it would take about 1 nA from an 80 nA cell.
+- A transient staircase carries the solution over on both kits. With 1 ns edges and 1 us a code it matched the DC currents within 0.0006 LSB on SG13G2 over codes 0 to 3, but needed about 110 time points a code. With a loose truncation tolerance SKY130 came to about 45 time points a code and 0.015 LSB, and SG13G2 stopped with a time step too small at node IREF.
+
+Until a formulation inside the budget is found, the linearity and compliance benches are not listed in the configurations, and the static rows, the binary trim and the `half_width_source` fault stay pending.
