@@ -1,4 +1,3 @@
-"""Build the netlists and layouts of one configuration: python -m checkercell.build KIT FOLDER [options]."""
 import argparse
 import sys
 from pathlib import Path

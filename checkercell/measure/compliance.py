@@ -1,4 +1,3 @@
-"""Full-scale drift over the output range: python -m checkercell.measure.compliance [--folder DIR]."""
 import sys
 
 from checkercell.measure.tables import MeasureError, command, read_table

@@ -1,4 +1,3 @@
-"""Crossing margin of a switch pair: python -m checkercell.measure.crossing [--weights 1 2 4] [--folder DIR]."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Static linearity from a code sweep: python -m checkercell.measure.linearity [--folder DIR]."""
 import sys
 from pathlib import Path
 
