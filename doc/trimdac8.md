@@ -1,6 +1,6 @@
 # trimdac8
 
-`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its static and dynamic rows are not measured in sign-off yet, and this note says why.
+`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its full-scale drift is measured in sign-off. Its linearity and dynamic rows are not yet, and this note says why.
 
 | Port | Direction | SKY130 edge | SG13G2 edge |
 |---|---|---|---|
@@ -42,6 +42,18 @@ One run of the linearity bench on the schematic at `tt` with nominal devices (`s
 
 The largest DNL steps sit at the binary-to-unary carries (codes 8, 16, 24 and so on), 0.147 LSB on SKY130 and -0.097 LSB on SG13G2. The sizing study predicts the same carry from its source currents at `tt`, (I8 - I1 - I2 - I4) / LSB - 1 = 0.148 LSB on SKY130 and -0.101 LSB on SG13G2, so the DNL arithmetic agrees with a second simulation within 0.004 LSB. The carry is what the binary trim is for, and it is not done yet.
 
+## Full-scale drift
+
+`benches/compliance.sp` holds code 255 with CLK high, forces IOUT from 0 V to `vout_max` in 10 mV steps with IOUTB at 0 V, and `checkercell.measure.compliance` prints the drift (largest minus least current) over the LSB taken at 0 V. The row `fs_drift` is met on the extracted block at every corner of both kits, and its pending rows are removed. Figures from `signoff run signoff/trimdac8_<kit>.toml` on 21 December 2026, in the change that lists the bench:
+
+| Corner | SKY130, 0 to 1.0 V | SG13G2, 0 to 0.6 V | Limit |
+|---|---|---|---|
+| tt | 0.019 LSB | 0.009 LSB | 0.5 |
+| slow_hot | 0.027 LSB | 0.118 LSB | 0.5 |
+| fast_cold | 0.016 LSB | 0.012 LSB | 0.5 |
+
+The worst, SG13G2 at `slow_hot`, keeps 0.38 LSB of margin. It agrees with the unit source note, which put the SG13G2 drift at 125 C mostly down to junction leakage. A compliance run takes about 2 minutes on SKY130, where every sweep point is a fresh operating point (see below), and 8 s on SG13G2.
+
 ## Why the static rows are not in sign-off yet
 
 A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in the plan's CI budget, and signoff runs it 43 times a kit. A Newton iteration on the whole block costs about 5 ms on SKY130 and 6.5 ms on SG13G2, so 60 s a run leaves about 30 iterations a code, and the present deck needs about 730 to 780. The cause differs between the kits, from short ngspice runs on single cells and on the block:
@@ -50,4 +62,4 @@ A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in t
 - On SG13G2 the sweep does carry over, but Newton fails at node D of any cell that switches: while the latch output ripples through the buffers one iteration at a time, SW and SWB are briefly not complementary and the high-impedance node D jumps. A step of DIN then falls back to an operating point with gmin stepping. A 1 GOhm path on D, s0 or SW removes the failure on one cell, which shows the node but is no fix, since it would take about 1 nA from an 80 nA cell.
 - A transient staircase carries the solution over on both kits. With 1 ns edges and 1 us a code it matched the DC currents within 0.0006 LSB on SG13G2 over codes 0 to 3, but needed about 110 time points a code. With a loose truncation tolerance SKY130 came to about 45 time points a code and 0.015 LSB, and SG13G2 stopped with a time step too small at node IREF.
 
-Until a formulation inside the budget is found, the linearity and compliance benches are not listed in the configurations, and the static rows, the binary trim and the `half_width_source` fault stay pending.
+Until a formulation inside the budget is found, the linearity bench is not listed in the configurations, and the linearity rows, the binary trim and the `half_width_source` fault stay pending.
