@@ -533,7 +533,8 @@ def assemble(kit, corner_table: dict, results: dict, texts: dict) -> dict:
     geometry = {}
     for weight in WEIGHTS:
         shape = source_geometry(kit, weight, TRIMDAC8["unit_current"])
-        geometry[str(weight)] = {"source": _device(shape.source), "cascode": _device(shape.cascode)}
+        geometry[str(weight)] = {"source": _device(shape.source), "cascode": _device(shape.cascode),
+                                 "first_length_um": shape.first_length}
 
     mismatch = {}
     decks = PAIRS // PAIRS_PER_DECK

@@ -21,10 +21,11 @@ class SourceGeometry:
     weight: int
     source: Device
     cascode: Device
+    first_length: float         # um, the segment at VDD, trimmed on the binary sources
 
     @property
     def source_length(self) -> float:
-        return self.source.length * self.source.count
+        return self.source.length * (self.source.count - 1) + self.first_length
 
 
 def check_unit_current(kit, unit_current: float) -> None:
@@ -54,11 +55,13 @@ def source_geometry(kit, weight: int, unit_current: float) -> SourceGeometry:
     Every weight keeps the unary width, segment length and cascode, and repeats the segment
     8 / weight times as often as the unary source does. A narrower binary source would need
     a width trim that does not hold over corners, since both kits show a strong narrow-width
-    effect (the sizing note gives the figures).
+    effect (the sizing note gives the figures). The segment at VDD of each binary source takes
+    the kit's trimmed length, which sets the binary sum against a unary source at tt.
     """
     if weight not in WEIGHTS:
         raise SizingError(f"weight {weight} is not one of {WEIGHTS}")
     check_unit_current(kit, unit_current)
     unary = kit.UNARY_SOURCE
     segment = Device(unary.width, unary.length, unary.count * UNARY_WEIGHT // weight)
-    return SourceGeometry(weight, segment, kit.CASCODE)
+    first = kit.BINARY_TRIM[weight] if weight != UNARY_WEIGHT else unary.length
+    return SourceGeometry(weight, segment, kit.CASCODE, first)

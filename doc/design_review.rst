@@ -131,4 +131,4 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - The plan restates the 10-bit floorplan and its cost, and the 10-bit block gets its own review before it is built.
      - the pending row ``release_trimdac10`` and that block's own review
 
-The reviewer's quick Monte Carlo with the measured sigmas and binary ratio errors (2,000 sets of 40 samples) put the worst DNL of a 40-sample set at ``fast_cold`` on SKY130 at 0.39 LSB (median) and 0.47 LSB (99th percentile), against 0.5 LSB. The binary sources are therefore trimmed at ``tt`` until the carry from code 7 to code 8 is within 0.02 LSB with nominal devices, which the block issue does and records in the unit source note (issue 13). The review also found that gradient cancellation with centrosymmetric binary pieces, the 1,200-device ceiling, the dummy-ring and guard-ring checks on the 8 by 10 grid and the need for reltol 1e-6 hold.
+The reviewer's quick Monte Carlo with the measured sigmas and binary ratio errors (2,000 sets of 40 samples) put the worst DNL of a 40-sample set at ``fast_cold`` on SKY130 at 0.39 LSB (median) and 0.47 LSB (99th percentile), against 0.5 LSB. The binary sources are therefore trimmed at ``tt`` until the carry from code 7 to code 8 is within 0.02 LSB with nominal devices. The trim of the segment at VDD of each binary source is in, and the sizing study puts the carry at -0.002 LSB on SKY130 and -0.006 LSB on SG13G2 at ``tt`` and within 0.06 LSB at every corner (``doc/unit_source.md``). The 40-sample sets themselves wait for the linearity bench (issues 13 and 17). The review also found that gradient cancellation with centrosymmetric binary pieces, the 1,200-device ceiling, the dummy-ring and guard-ring checks on the 8 by 10 grid and the need for reltol 1e-6 hold.

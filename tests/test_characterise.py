@@ -236,6 +236,7 @@ def test_results_are_of_the_current_sizes(name):
             device = getattr(shape, part)
             assert data["geometry"][str(weight)][part] == {
                 "width_um": device.width, "length_um": device.length, "segments": device.count}
+        assert data["geometry"][str(weight)]["first_length_um"] == shape.first_length
     bias = kit.CASCODE_BIAS
     assert data["cascode_bias"] == {"width_um": bias.width, "length_um": bias.length, "segments": bias.count}
     assert data["mismatch"]["weights"]["8"]["pairs"] == characterise.PAIRS

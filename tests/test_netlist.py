@@ -14,12 +14,13 @@ from checkercell.sizing import SizingError, source_geometry
 LSB = TRIMDAC8["unit_current"]
 VIEWS = Path(__file__).resolve().parents[1] / "views"
 
-# Expected geometry, written out rather than derived, so a change to the kit sizing shows here.
+# Expected geometry, written out rather than derived, so a change to the kit sizing shows here:
+# width, segment length, segments, cascode width and length, and the trimmed length of the segment at VDD.
 SOURCES = {
-    "sky130": {8: (1.0, 16.0, 2, 1.0, 1.0), 4: (1.0, 16.0, 4, 1.0, 1.0),
-               2: (1.0, 16.0, 8, 1.0, 1.0), 1: (1.0, 16.0, 16, 1.0, 1.0)},
-    "sg13g2": {8: (1.0, 20.0, 1, 0.5, 1.0), 4: (1.0, 20.0, 2, 0.5, 1.0),
-               2: (1.0, 20.0, 4, 0.5, 1.0), 1: (1.0, 20.0, 8, 0.5, 1.0)},
+    "sky130": {8: (1.0, 16.0, 2, 1.0, 1.0, 16.0), 4: (1.0, 16.0, 4, 1.0, 1.0, 14.9),
+               2: (1.0, 16.0, 8, 1.0, 1.0, 12.7), 1: (1.0, 16.0, 16, 1.0, 1.0, 8.6)},
+    "sg13g2": {8: (1.0, 20.0, 1, 0.5, 1.0, 20.0), 4: (1.0, 20.0, 2, 0.5, 1.0, 20.48),
+               2: (1.0, 20.0, 4, 0.5, 1.0, 21.2), 1: (1.0, 20.0, 8, 0.5, 1.0, 22.6)},
 }
 DEVICE = {"sky130": "sky130_fd_pr__pfet_01v8", "sg13g2": "sg13_lv_pmos"}
 SCALE = {"sky130": 1.0, "sg13g2": 1e6}       # written unit to um
@@ -47,7 +48,7 @@ def to_um(value: str, kit: str) -> float:
 @pytest.mark.parametrize("kit", kits.KITS)
 @pytest.mark.parametrize("weight", [8, 4, 2, 1])
 def test_source_netlist(kit, weight):
-    width, length, count, cascode_width, cascode_length = SOURCES[kit][weight]
+    width, length, count, cascode_width, cascode_length, first_length = SOURCES[kit][weight]
     name = cells.source_name(weight)
     text = export.spice_text(cells.build(DacConfig(kit=kit, **TRIMDAC8))[name])
     assert f".SUBCKT {name}\n+ VDD VSS VBP VBC D" in text
@@ -58,11 +59,11 @@ def test_source_netlist(kit, weight):
 
     # series stack from VDD down to the cascode
     upper = "VDD"
-    for device in devices[:-1]:
+    for index, device in enumerate(devices[:-1]):
         drain, gate, source, bulk = device["nodes"]
         assert (gate, source, bulk) == ("VBP", upper, "VDD")
         assert to_um(device["w"], kit) == pytest.approx(width)
-        assert to_um(device["l"], kit) == pytest.approx(length)
+        assert to_um(device["l"], kit) == pytest.approx(first_length if index == 0 else length)
         upper = drain
     drain, gate, source, bulk = devices[-1]["nodes"]
     assert (drain, gate, source, bulk) == ("D", "VBC", upper, "VDD")
@@ -91,8 +92,11 @@ def test_sizing_rules(kit):
     for weight in (8, 4, 2, 1):
         geometry = source_geometry(module, weight, LSB)
         assert geometry.source.width >= module.MIN_SOURCE_WIDTH
-        ratio = (geometry.source.width / geometry.source_length) / (unary.width / source_geometry(module, 8, LSB).source_length)
-        assert ratio == pytest.approx(weight / 8)
+        # the untrimmed stack is exactly weight / 8 of the unary W / L; the trim moves it by at most 10 percent
+        untrimmed = geometry.source.length * geometry.source.count
+        assert (geometry.source.width / untrimmed) / (unary.width / (unary.length * unary.count)) == pytest.approx(weight / 8)
+        trimmed = geometry.source_length / untrimmed
+        assert trimmed == 1.0 if weight == 8 else 0.9 < trimmed < 1.1
         if module.MAX_SEGMENT_LENGTH:
             assert geometry.source.length <= module.MAX_SEGMENT_LENGTH
     if kit == "sky130":

@@ -22,6 +22,7 @@ MIN_SOURCE_WIDTH = 0.3      # width error of 4 nm alone is 1.3 percent here
 UNIT_CURRENT = 10e-9        # A, the LSB the sources were characterised at
 UNARY_SOURCE = Device(width=1.0, length=20.0, count=1)
 CASCODE = Device(width=0.5, length=1.0)
+BINARY_TRIM = {4: 20.48, 2: 21.2, 1: 22.6}     # um, segment at VDD of each binary source, trimmed at tt
 SWITCH = Device(width=0.3, length=0.13)
 
 # DIGITAL

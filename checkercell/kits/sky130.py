@@ -22,6 +22,7 @@ MIN_SOURCE_WIDTH = MIN_WIDTH
 UNIT_CURRENT = 10e-9        # A, the LSB the sources were characterised at
 UNARY_SOURCE = Device(width=1.0, length=16.0, count=2)
 CASCODE = Device(width=1.0, length=1.0)
+BINARY_TRIM = {4: 14.9, 2: 12.7, 1: 8.6}     # um, segment at VDD of each binary source, trimmed at tt
 SWITCH = Device(width=0.42, length=0.15)
 
 # DIGITAL, L 0.25 UM TO CUT LEAKAGE AT FF AND 125 C

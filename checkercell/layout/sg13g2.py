@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 
 import klayout.db as db
 
@@ -262,11 +263,14 @@ def cover(drawing: Drawing, key: str, devices: list[Device]) -> db.Box:
 
 
 # SOURCE STACKS
-def source_columns(drawing: Drawing, params: dict[str, str], count: int, left: int) -> tuple[list[Device], list[db.Box]]:
-    """count upright PMOS columns side by side from left, each with its gate contact on the east."""
+def source_columns(drawing: Drawing, params: dict[str, str], count: int, left: int,
+                   first: dict[str, str] | None = None, bottom: int = 0) -> tuple[list[Device], list[db.Box]]:
+    """count upright PMOS columns side by side from left, their Activ from bottom up, each with its gate
+    contact on the east. first, when given, sizes the first column instead of params."""
     columns, pads = [], []
-    for _ in range(count):
-        column = drawing.place("pmos", params, db.Trans.R90, "activ", db.Point(left, 0))
+    for index in range(count):
+        sizes = first if first is not None and index == 0 else params
+        column = drawing.place("pmos", sizes, db.Trans.R90, "activ", db.Point(left, bottom))
         columns.append(column)
         pads.append(gate_contact(drawing, column, EAST, EAST))
         endcap = column.box("activ").left - column.box("gatpoly").left
@@ -309,9 +313,10 @@ def unit_source(weight: int, unit_current: float) -> tuple[db.Layout, db.Cell]:
     drawing = Drawing(source_name(weight))
     upright = db.Trans.R90
     segment, cascode_params = _mos(geometry.source), _mos(geometry.cascode)
+    first = _mos(replace(geometry.source, length=geometry.first_length))
 
-    # SOURCE COLUMNS
-    columns, pads = source_columns(drawing, segment, geometry.source.count, 0)
+    # SOURCE COLUMNS, THE ONE AT VDD TRIMMED
+    columns, pads = source_columns(drawing, segment, geometry.source.count, 0, first)
 
     # CASCODE UNDER THE LAST COLUMN
     height = drawing.extent("pmos", cascode_params, upright, "activ").height()

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import klayout.db as db
 
@@ -19,6 +20,7 @@ SLOT_NETS = {
     "source_piece_upper": ("VSS", "VDD", "VBP"),
     "source_piece_end": ("VSS", "VBC", "VDD", "VBP"),
 }
+START = "source_piece_start"    # piece at VDD of a binary source, one cell for each weight
 LABELS = ("metal1_pin", "metal1_label", "metal2_pin", "metal2_label", "metal3_pin", "metal3_label")
 
 
@@ -142,27 +144,39 @@ def dummy_source(unit_current: float, footprint: db.Box) -> tuple[db.Layout, db.
 
 
 # BINARY SOURCE PIECES
-def source_piece(unit_current: float, kind: str, footprint: db.Box) -> tuple[tuple[db.Layout, db.Cell], dict]:
+def source_piece(unit_current: float, kind: str, footprint: db.Box,
+                 weight: int = UNARY_WEIGHT) -> tuple[tuple[db.Layout, db.Cell], dict]:
     """One unary source's segments of a binary source, drawn where unit_source sits in current_cell.
 
     kind is source_piece_lower (below the link channel, both nodes reached from the top),
     source_piece_upper (above it, both nodes reached from the bottom) or source_piece_end (above it,
-    with the cascode and node D). Returns the cell and the via points of its links.
+    with the cascode and node D). Returns the cell and the via points of its links. A weight other
+    than the unary one gives the start piece of that source, with its segment at VDD trimmed.
     """
     geometry = source_geometry(kit, UNARY_WEIGHT, unit_current)
     made = unit_source(UNARY_WEIGHT, unit_current)
     reference = made[1]
     shift = db.Trans(-reference.bbox().p1)
     reference_pins = _pins(reference)
-    drawing = Drawing(kind)
+    drawing = Drawing(kind if weight == UNARY_WEIGHT else f"{START}_{weight}")
     upright = db.Trans.R90
 
     # SEGMENTS
-    columns, pads = source_columns(drawing, _mos(geometry.source), geometry.source.count, 0)
+    # A trimmed segment grows downwards, because the segment already reaches the top of the slot.
+    segment = _mos(geometry.source)
+    trimmed = _mos(replace(geometry.source, length=source_geometry(kit, weight, unit_current).first_length))
+    growth = (drawing.extent("pmos", trimmed, upright, "activ").height()
+              - drawing.extent("pmos", segment, upright, "activ").height())
+    columns, pads = source_columns(drawing, segment, geometry.source.count, 0, trimmed, -growth)
     upper, lower = series(drawing, columns)
     vbp = drawing.draw("metal1", pads[0] + pads[-1])
+    pins = {"VBP": reference_pins["VBP"]}
+    if vbp != pins["VBP"]:
+        # The strap is kept narrow, so the pads it joins stay under the M1.e width and the riser needs only M1.b.
+        half = _rule("M1.a") // 2
+        middle = _centre(pins["VBP"]).x
+        drawing.draw("metal1", db.Box(middle - half, _centre(vbp).y, middle + half, _centre(pins["VBP"]).y))
     devices = list(columns)
-    pins = {"VBP": vbp}
 
     # CASCODE
     if kind == "source_piece_end":
@@ -204,13 +218,18 @@ def source_piece(unit_current: float, kind: str, footprint: db.Box) -> tuple[tup
     ntap = well_tie(drawing, first, drawing.metal)
     check_latchup([ntap.box("activ")], devices)
     well = cover(drawing, "nwell", [*devices, ntap])
-    cover(drawing, "psd", devices)
+    implant = cover(drawing, "psd", devices)
     tie = ntap.box("metal1")
-    pins["VDD"] = db.Box(tie.left, well.bottom, tie.right, well.top)
+    vss = reference_pins["VSS"]
+    pins["VDD"] = db.Box(tie.left, max(well.bottom, vss.top + _rule("M1.b")), tie.right, well.top)
 
-    # SUBSTRATE TIE WHERE UNIT_SOURCE HAS IT
-    ptap = drawing.place("ptap1", {}, db.Trans.R0, "metal1", reference_pins["VSS"].p1)
-    pins["VSS"] = ptap.box("metal1")
+    # SUBSTRATE TIE WHERE UNIT_SOURCE HAS IT, LOWER UNDER A WELL THAT A TRIMMED SEGMENT EXTENDS
+    tap = {key: drawing.extent("ptap1", {}, db.Trans.R0, key) for key in ("metal1", "activ", "psd")}
+    base = vss.bottom - tap["metal1"].bottom
+    drop = max(0, base + tap["activ"].top - well.bottom + _rule("NW.f"),
+               base + tap["psd"].top - implant.bottom + _rule("pSD.b"))
+    ptap = drawing.place("ptap1", {}, db.Trans.R0, "metal1", vss.p1 - db.Vector(0, drop))
+    pins["VSS"] = ptap.box("metal1") + vss
 
     for name, box in pins.items():
         drawing.pin(name, box)
@@ -294,6 +313,23 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     outputs = sorted((box for box in (polygon.bbox() for polygon in cell_metal2.each())
                       if box.left <= footprint.left and box.right >= footprint.right), key=lambda box: box.bottom)
     rails = {"IOUTB": outputs[0], "IOUT": outputs[1]}     # outputs() draws IOUT above IOUTB
+
+    # PIECE ROWS
+    piece_rows = sorted({slot.row for slot in plan.slots if slot.kind == "piece"})
+    if len(piece_rows) != 2 or piece_rows[1] != piece_rows[0] + 1:
+        raise ValueError(f"binary pieces must fill two neighbouring rows, found rows {piece_rows}")
+    below, above = piece_rows
+    last = {weight: len(plan.pieces(weight)) - 1 for weight in config.binary_weights}
+
+    # START PIECES
+    pieces, slot_nets = dict(pieces), dict(SLOT_NETS)
+    for weight in config.binary_weights:
+        if last[weight] == 0:
+            raise ValueError(f"the {weight}-LSB source is one piece, which cannot hold both its trim and the cascode")
+        shape = "source_piece_lower" if plan.pieces(weight)[0].row == below else "source_piece_upper"
+        pieces[f"{START}_{weight}"] = source_piece(config.unit_current, shape, footprint, weight)
+        slot_nets[f"{START}_{weight}"] = SLOT_NETS[shape]
+
     metal2 = {"unary": cell_metal2, "dummy": _metal2(dummy)}
     slot_cells = {"unary": cell, "dummy": dummy}
     links = {}
@@ -303,12 +339,6 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         links[kind] = ports
 
     # KIND OF EVERY SLOT
-    piece_rows = sorted({slot.row for slot in plan.slots if slot.kind == "piece"})
-    if len(piece_rows) != 2 or piece_rows[1] != piece_rows[0] + 1:
-        raise ValueError(f"binary pieces must fill two neighbouring rows, found rows {piece_rows}")
-    below, above = piece_rows
-    last = {weight: len(plan.pieces(weight)) - 1 for weight in config.binary_weights}
-
     def kind_of(slot) -> str:
         if slot.kind != "piece":
             return slot.kind
@@ -316,6 +346,8 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
             if slot.row != above:
                 raise ValueError(f"the last piece of the {slot.weight}-LSB source must lie above the link channel")
             return "source_piece_end"
+        if slot.piece == 0:
+            return f"{START}_{slot.weight}"
         return "source_piece_lower" if slot.row == below else "source_piece_upper"
 
     kinds = {(slot.row, slot.column): kind_of(slot) for slot in plan.slots}
@@ -386,13 +418,13 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     # ROW TRACKS
     for row in range(plan.rows):
         slots = [plan.at(row, column) for column in range(plan.columns)]
-        nets = [net for net in ROW_NETS if any(net in SLOT_NETS[kinds[(row, slot.column)]] for slot in slots)]
+        nets = [net for net in ROW_NETS if any(net in slot_nets[kinds[(row, slot.column)]] for slot in slots)]
         for net in nets:
             y = row * pitch_y + points[net].y
             drops = []
             for slot in slots:
                 kind = kinds[(row, slot.column)]
-                if net in SLOT_NETS[kind]:
+                if net in slot_nets[kind]:
                     spot = points[net] + origin(row, slot.column)
                     stack(drawing, spot, metal2[kind].moved(origin(row, slot.column)))
                     drops.append(spot.x)

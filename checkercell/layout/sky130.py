@@ -34,7 +34,8 @@ def source_rows(segment: int, cascode: int, count: int) -> tuple[int, int, int, 
 
 def unit_source(weight: int, unit_current: float) -> Sketch:
     """The source segments in a serpentine of diffusion columns under shared gate bands, each column
-    as long as the unary source. The last column runs on into the cascode and ends in D at the bottom."""
+    as long as the unary source. The last column runs on into the cascode and ends in D at the bottom.
+    The segment at VDD in column 0 takes the trimmed length of its weight."""
     geometry = source_geometry(kit, weight, unit_current)
     if geometry.cascode.width != geometry.source.width:
         raise ValueError(f"the cascode of weight {weight} is not as wide as its source")
@@ -82,8 +83,18 @@ def unit_source(weight: int, unit_current: float) -> Sketch:
     sketch.region("diff", diffusion)
 
     # GATES
-    for bottom, top in bands:
-        sketch.rect("poly", lefts[0] - endcap, bottom, poly_right, top)
+    # A trimmed first segment keeps its band's end at VDD and its own shorter gate over column 0. The
+    # band steps back to full length one endcap past the column, so it still reaches the VBP contact.
+    first = nm(geometry.first_length)
+    at_vdd = len(bands) - 1 if downward[0] else 0
+    for index, (bottom, top) in enumerate(bands):
+        if index == at_vdd and first != segment:
+            short = (top - first, top) if downward[0] else (bottom, bottom + first)
+            step = lefts[0] + width + endcap
+            sketch.rect("poly", lefts[0] - endcap, short[0], step, short[1])
+            sketch.rect("poly", step, bottom, poly_right, top)
+        else:
+            sketch.rect("poly", lefts[0] - endcap, bottom, poly_right, top)
     sketch.rect("poly", last_left - endcap, cascode_bottom, poly_right, cascode_top)
 
     # VBP, ONE CONTACT A BAND

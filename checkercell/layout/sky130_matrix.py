@@ -105,16 +105,17 @@ def dummy_source(unit_current: float, footprint: db.Box) -> Sketch:
 
 
 # SOURCE PIECES
-def source_piece(unit_current: float, kind: str, footprint: db.Box) -> Sketch:
+def source_piece(unit_current: float, kind: str, footprint: db.Box, weight: int = sizing.UNARY_WEIGHT) -> Sketch:
     """One unary source's segments in one column, drawn as in unit_source. The start piece has its top
     contact on VDD and every other piece on IN. The end piece goes on into the cascode and D; every other
-    piece ends in OUT at the bottom contact."""
+    piece ends in OUT at the bottom contact. The start piece of a binary source holds its trimmed segment
+    at VDD and is named after its weight."""
     first, last = kind == "start", kind == "end"
     geometry = source_geometry(kit, sizing.UNARY_WEIGHT, unit_current)
     per_column = kit.UNARY_SOURCE.count
     if geometry.source.count != per_column:
         raise ValueError(f"a unary source of {geometry.source.count} segments is not one column of {per_column}")
-    sketch = Sketch(PIECE_CELLS[kind])
+    sketch = Sketch(f"{PIECE_CELLS[kind]}_{weight}" if first else PIECE_CELLS[kind])
     width, segment, cascode = nm(geometry.source.width), nm(geometry.source.length), nm(geometry.cascode.length)
     size, endcap = rule("licon.size"), rule("poly.endcap")
     enclosure = rule("implant.enclosure")
@@ -135,7 +136,16 @@ def source_piece(unit_current: float, kind: str, footprint: db.Box) -> Sketch:
     sketch.rect("diff", left, start, right, top)
 
     # GATES AND VBP
-    for low, high in bands:
+    # The trimmed gate keeps the top of its band, and the band keeps its full length past one endcap beside
+    # the column, so the VBP contact stays where it is.
+    trimmed = nm(source_geometry(kit, weight, unit_current).first_length) if first else segment
+    for low, high in bands[:-1]:
+        sketch.rect("poly", left - endcap, low, poly_right, high)
+    low, high = bands[-1]
+    if trimmed != segment:
+        sketch.rect("poly", left - endcap, high - trimmed, right + endcap, high)
+        sketch.rect("poly", right + endcap, low, poly_right, high)
+    else:
         sketch.rect("poly", left - endcap, low, poly_right, high)
     middle = (lowest + highest) // 2
     inset = rule("licon.poly_enclosure_end")
@@ -350,7 +360,9 @@ def unary_matrix(config) -> list[Sketch]:
     cell = current_cell(unit_current)
     footprint = cell.cell.bbox()
     dummy = dummy_source(unit_current, footprint)
-    pieces = {kind: source_piece(unit_current, kind, footprint) for kind in PIECE_CELLS}
+    pieces = {f"start_{weight}": source_piece(unit_current, "start", footprint, weight)
+              for weight in config.binary_weights}
+    pieces.update({kind: source_piece(unit_current, kind, footprint) for kind in ("middle", "end")})
     steering = lsb_cell(unit_current, config.binary_bits)
     top = Sketch("unary_matrix")
     pad, pitch, line, line_pitch, bar = _pad(), _track_pitch(), _line(), _line_pitch(), _bar()
@@ -401,7 +413,7 @@ def unary_matrix(config) -> list[Sketch]:
         kind = slot.kind
         if kind == "piece":
             last = config.unary_weight // slot.weight - 1
-            kind = "start" if slot.piece == 0 else "end" if slot.piece == last else "middle"
+            kind = f"start_{slot.weight}" if slot.piece == 0 else "end" if slot.piece == last else "middle"
         kinds[slot.row, slot.column] = kind
         top.cell.insert(db.CellInstArray(indexes[kind], grid.trans(slot.row, slot.column)))
 
@@ -437,7 +449,7 @@ def unary_matrix(config) -> list[Sketch]:
         nets = {"VDD"}
         if "unary" in row_kinds:
             nets |= {"IOUT", "IOUTB", "VSS", "VBC", "VBP", "CLK"}
-        if row_kinds & set(PIECE_CELLS):
+        if row_kinds & set(pieces):
             nets.add("VBP")
         if "end" in row_kinds:
             nets.add("VBC")
@@ -460,7 +472,7 @@ def unary_matrix(config) -> list[Sketch]:
                 place.riser(pads["VBC"], heights["VBC"])
             if kind == "unary":
                 place.riser(pads["CLK"], heights["CLK"])
-            if kind in PIECE_CELLS:
+            if kind in pieces:
                 # VDD along the right edge of a piece keeps its link wiring apart from the decoder lines
                 # in the channel beside it.
                 shield = grid.width - bar // 2

@@ -49,12 +49,14 @@ def unit_source(params: SourceParams) -> h.Module:
     module.VBC = h.Input()
     module.D = h.Output()
 
-    # SOURCE STACK, VDD AT THE TOP
+    # SOURCE STACK, VDD AT THE TOP, THE FIRST SEGMENT TRIMMED ON BINARY SOURCES
     segment = pmos(kit, geometry.source.width, geometry.source.length)
+    first = pmos(kit, geometry.source.width, geometry.first_length)
     upper = module.VDD
     for index in range(geometry.source.count):
         lower = module.add(h.Signal(name=f"s{index}"))
-        module.add(segment(d=lower, g=module.VBP, s=upper, b=module.VDD), name=f"msrc{index}")
+        device = first if index == 0 else segment
+        module.add(device(d=lower, g=module.VBP, s=upper, b=module.VDD), name=f"msrc{index}")
         upper = lower
 
     # CASCODE

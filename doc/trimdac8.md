@@ -28,7 +28,7 @@ The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` at commit
 
 `benches/linearity.sp` sweeps all 256 codes in one DC analysis with CLK high, and `checkercell/measure/linearity.py` prints DNL and INL against the end-point line, full scale and monotonicity. `benches/compliance.sp` and `checkercell/measure/compliance.py` give the full-scale drift. Both measurements have their tests (hand-made currents: a single step error, a bow, a non-monotonic step, the worst in both orders, a resistor of known conductance, values either side of the limits, and bad files).
 
-One run of the linearity bench on the schematic at `tt` with nominal devices (`signoff sim signoff/<scratch configuration> linearity --schematic --corner tt --samples 0`, not a sign-off):
+One run of the linearity bench on the schematic at `tt` with nominal devices, before the binary trim (`signoff sim signoff/<scratch configuration> linearity --schematic --corner tt --samples 0`, not a sign-off):
 
 | Figure | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
@@ -40,7 +40,7 @@ One run of the linearity bench on the schematic at `tt` with nominal devices (`s
 | monotonic | yes | yes | |
 | wall time of the run, on a machine shared with other runs | 9 min 43 s | 17 min 16 s | about 30 s planned |
 
-The largest DNL steps sit at the binary-to-unary carries (codes 8, 16, 24 and so on), 0.147 LSB on SKY130 and -0.097 LSB on SG13G2. The sizing study predicts the same carry from its source currents at `tt`, (I8 - I1 - I2 - I4) / LSB - 1 = 0.148 LSB on SKY130 and -0.101 LSB on SG13G2, so the DNL arithmetic agrees with a second simulation within 0.004 LSB. The carry is what the binary trim is for, and it is not done yet.
+The largest DNL steps sit at the binary-to-unary carries (codes 8, 16, 24 and so on), 0.147 LSB on SKY130 and -0.097 LSB on SG13G2. The sizing study before the trim (its results as committed at b943b92) predicts the same carry from its source currents at `tt`, (I8 - I1 - I2 - I4) / LSB - 1 = 0.148 LSB on SKY130 and -0.101 LSB on SG13G2, so the DNL arithmetic agrees with a second simulation within 0.004 LSB. These runs predate the binary trim, which the unit source note describes: with it the sizing study puts the carry at -0.002 LSB on SKY130 and -0.006 LSB on SG13G2 at `tt`. The linearity of the trimmed block has not been run yet.
 
 ## Full-scale drift
 
@@ -62,4 +62,4 @@ A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in t
 - On SG13G2 the sweep does carry over, but Newton fails at node D of any cell that switches: while the latch output ripples through the buffers one iteration at a time, SW and SWB are briefly not complementary and the high-impedance node D jumps. A step of DIN then falls back to an operating point with gmin stepping. A 1 GOhm path on D, s0 or SW removes the failure on one cell, which shows the node but is no fix, since it would take about 1 nA from an 80 nA cell.
 - A transient staircase carries the solution over on both kits. With 1 ns edges and 1 us a code it matched the DC currents within 0.0006 LSB on SG13G2 over codes 0 to 3, but needed about 110 time points a code. With a loose truncation tolerance SKY130 came to about 45 time points a code and 0.015 LSB, and SG13G2 stopped with a time step too small at node IREF.
 
-Until a formulation inside the budget is found, the linearity bench is not listed in the configurations, and the linearity rows, the binary trim and the `half_width_source` fault stay pending.
+Until a formulation inside the budget is found, the linearity bench is not listed in the configurations, and the linearity rows and the `half_width_source` fault stay pending.

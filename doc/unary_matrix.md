@@ -15,7 +15,7 @@
 
 A slot has the footprint of `current_cell`. The dummy slot is the same footprint with the unary source and cascode drawn exactly as in `unit_source` and every terminal on VDD, and no digital devices. The inner nodes of a dummy float, so LVS keeps its devices and the schematic of `dummy_source` holds them as a `unit_source` with every port on VDD.
 
-Each binary source is cut into pieces of one unary source's segments, and only its last piece also holds the cascode and node D. LVS compares the flattened layout with the schematic, where each binary source is one `unit_source_<weight>` stack, so the pieces in series must give the same chain of devices. The series links between pieces are high-impedance nodes of a source stack with a time constant near 1 us, so they run in tracks of their own between VDD shields in the channel between the two middle rows, and cross the row tracks at right angles only.
+Each binary source is cut into pieces of one unary source's segments, and only its last piece also holds the cascode and node D. The first piece of each source holds its trimmed segment at VDD (see the unit source note), so there is one start piece for each weight. LVS compares the flattened layout with the schematic, where each binary source is one `unit_source_<weight>` stack, so the pieces in series must give the same chain of devices. The series links between pieces are high-impedance nodes of a source stack with a time constant near 1 us, so they run in tracks of their own between VDD shields in the channel between the two middle rows, and cross the row tracks at right angles only.
 
 ## Routing
 
@@ -67,7 +67,7 @@ A test evaluates the decoder netlist gate by gate for all 32 upper codes, and ea
 | Cell | SKY130 size (um) | SKY130 devices | SG13G2 size (um) | SG13G2 devices |
 |---|---|---|---|---|
 | dummy_source | 5.99 x 34.86 | 3 | 10.57 x 25.21 | 2 |
-| source pieces (start, middle, end) | 5.99 x 34.86 | 2, 2, 3 | 10.57 x 25.21 | 1, 1, 2 |
+| source pieces (start of each weight, middle, end) | 5.99 x 34.86 | 2, 2, 3 | 10.57 x 25.21 | 1, 1, 2 |
 | guard_ring | 87.87 x 286.79 | 0 | 125.48 x 255.02 | 0 |
 | unary_matrix | 109.16 x 302.62, 33,034 um2 | 841 | 153.22 x 269.56, 41,301 um2 | 761 |
 | trimdac8 schematic | | 1,060 | | 971 |

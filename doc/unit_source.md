@@ -17,7 +17,7 @@ The SKY130 segments stay under 20 um because the combined models bin `pfet_01v8`
 
 ## Results
 
-Every figure below comes from one run of `make characterise`, which made 62 ngspice runs in 285 s on this machine. Its output is committed as `doc/characterisation/unit_source_<kit>.json` and `inverter_leakage_<kit>.json`, and `tests/test_characterise.py` holds those files to the sizes in the kit modules. The budgets are those of the plan, section Budgets, and the hand calculations are described under Method.
+Every figure below comes from one run of `make characterise` with the binary trim, which made 62 ngspice runs in 124 s on this machine (21 December 2026). Its output is committed as `doc/characterisation/unit_source_<kit>.json` and `inverter_leakage_<kit>.json`, and `tests/test_characterise.py` holds those files to the sizes in the kit modules. The budgets are those of the plan, section Budgets, and the hand calculations are described under Method.
 
 | Figure | Budget | SKY130 | Hand | SG13G2 | Hand |
 |---|---|---|---|---|---|
@@ -74,18 +74,27 @@ The error grows by 20 % (SKY130) and 10 % (SG13G2) from `tt` to `fast_cold`, bec
 
 The last two rows of each kit are the crossings that the specification's ranges allow outside the locked corners: slow devices cold and fast devices hot, both at the lowest supply, where the source runs out of headroom first. The third crossing, passives against transistors, does not apply to a cell without passive devices. The SG13G2 source is one device, so its top and bottom segment are the same. The drift is the loss of the unary current from 0 V to the top of the output range (1.0 V, 0.6 V), scaled to the 255 LSB of full scale, which is what the `fs_drift` row sees when every cell loses the same share. On SG13G2 at 125 C it comes from leakage at node D rather than from the cascode's output resistance, since a cascode of L 2 um or 3 um did not change it in trial runs.
 
-### Binary ratios
+### Binary ratios and the trim
 
-| Kit | Corner | 4/8 | 2/8 | 1/8 |
+Repeating the unary segment left the binary sum short on SKY130 and over on SG13G2: 6.85 LSB against 7 at the carry from code 7 to code 8 on SKY130 at `tt`, and 7.15 LSB on SG13G2 at `slow_hot`, about 0.15 LSB of DNL before mismatch (-2.7 to -1.2 % and +1.3 to +3.7 % on the single sources). The linearity bench on the schematic showed the same carry, 0.147 LSB on SKY130 and -0.097 LSB on SG13G2 at `tt`. The segment at VDD of each binary source is therefore trimmed (`BINARY_TRIM` in the kit modules), so that each source is weight/8 of the unary source at `tt` with nominal devices:
+
+| Kit | 4-LSB source | 2-LSB source | 1-LSB source | other segments |
 |---|---|---|---|---|
-| SKY130 | tt | -1.75 % | -2.54 % | -2.66 % |
-| SKY130 | slow_hot | -1.94 % | -2.43 % | -1.20 % |
-| SKY130 | fast_cold | -1.73 % | -2.64 % | -2.90 % |
-| SG13G2 | tt | +1.27 % | +1.76 % | +1.50 % |
-| SG13G2 | slow_hot | +1.52 % | +2.51 % | +3.67 % |
-| SG13G2 | fast_cold | +1.30 % | +1.74 % | +1.34 % |
+| SKY130 | 14.9 um | 12.7 um | 8.6 um | 16 um |
+| SG13G2 | 20.48 um | 21.2 um | 22.6 um | 20 um |
 
-The errors are against weight/8, with nominal devices and the drains at 0 V. They move by at most 1.7 points (SKY130) and 2.3 points (SG13G2) between the corners. At the carry from code 7 to code 8 the three binary sources then give 6.85 LSB on SKY130 at `tt` and 7.15 LSB on SG13G2 at `slow_hot` against 7, which is about 0.15 LSB of DNL before mismatch. A trim of the binary segment count or length can remove the offset later, if the linearity bench needs the margin.
+The lengths came from a model of the current as inversely proportional to the stack length plus a fixed offset, fitted to the untrimmed ratios, and were then set by short runs at `tt` until the carry was within a few thousandths of an LSB. With the trim, `make characterise` gives:
+
+| Kit | Corner | 4/8 | 2/8 | 1/8 | carry from code 7 to 8, nominal devices |
+|---|---|---|---|---|---|
+| SKY130 | tt | -0.02 % | +0.03 % | +0.22 % | -0.002 LSB |
+| SKY130 | slow_hot | -0.22 % | +0.12 % | +1.62 % | -0.010 LSB |
+| SKY130 | fast_cold | +0.00 % | -0.06 % | -0.02 % | +0.001 LSB |
+| SG13G2 | tt | +0.07 % | +0.25 % | -0.16 % | -0.006 LSB |
+| SG13G2 | slow_hot | +0.32 % | +1.00 % | +2.03 % | -0.053 LSB |
+| SG13G2 | fast_cold | +0.11 % | +0.23 % | -0.31 % | -0.006 LSB |
+
+The errors are against weight/8, with the drains at 0 V. The carry is (I8 - I1 - I2 - I4) over the LSB of a full scale of 31 unary and the three binary sources, minus one. It is within 0.02 LSB at `tt` on both kits, and the trim holds over the corners to within 0.06 LSB, the worst at SG13G2 `slow_hot`, against 0.15 before. On SKY130 the shorter segment leaves a stretch of uncontacted diffusion on the node below it in the standalone sources and the matrix pieces, up to 7.4 um long in the 1-LSB source, which adds junction capacitance to that inner node of the stack.
 
 ## Sizing decisions
 
