@@ -60,7 +60,7 @@ A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in t
 
 - On SKY130 the sweep gets no carry-over from one point to the next. Under the kit's `ngbehavior=hsa`, which signoff sets, every DC sweep point is solved as a new operating point with gmin stepping, even when nothing changes: a sweep of a source connected to nothing cost about 185 iterations a point on one cell, and 3 to 23 with only that line removed. No code order or sub-stepping inside a DC sweep can help there.
 - On SG13G2 the sweep does carry over, but Newton fails at node D of any cell that switches: while the latch output ripples through the buffers one iteration at a time, SW and SWB are briefly not complementary and the high-impedance node D jumps. A step of DIN then falls back to an operating point with gmin stepping. A 1 GOhm path on D, s0 or SW removes the failure on one cell, which shows the node but is no fix, since it would take about 1 nA from an 80 nA cell.
-- Initial guesses help Newton but not the run time. With `.nodeset` on the 180 analog nodes of the block (source stacks, nodes D, bias) at their code-0 values, the SKY130 sweep of the extracted block needed no gmin stepping and 9,123 Newton iterations for all 256 codes, about 36 a code, yet the run still took 571 s: under `hsa` every DC point carries a setup of about 2 s that no option of the deck removes. On SG13G2 the same initial guesses changed nothing.
+- Initial guesses help Newton but not the run time. With `.nodeset` on about 130 analog nodes of the block (source stacks, nodes D, bias) at their code-0 values, the SKY130 sweep of the extracted block needed no gmin stepping and 9,123 Newton iterations for all 256 codes, about 36 a code, yet the run still took 571 s: under `hsa` every DC point carries a setup of about 2 s that no option of the deck removes. On SG13G2 the same initial guesses changed nothing.
 - A transient staircase carries the solution over on both kits. With 1 ns edges and 1 us a code it matched the DC currents within 0.0006 LSB on SG13G2 over codes 0 to 3, but needed about 110 time points a code. With a loose truncation tolerance SKY130 came to about 45 time points a code and 0.015 LSB, and SG13G2 stopped with a time step too small at node IREF.
 
 Until a formulation inside the budget is found, the linearity bench is not listed in the configurations, and the linearity rows and the `half_width_source` fault stay pending.
