@@ -93,6 +93,12 @@ def test_gate_limit_at_the_99_percent_point():
     assert crossing.gate_limit(sweep(0.5)) == pytest.approx(0.505, abs=1e-6)
 
 
+def test_gate_limit_refuses_a_pair_that_never_turns_off():
+    # a current that holds to the end of the sweep means the gates were not swept through the pair
+    with pytest.raises(MeasureError, match="still passes 99% at the end of the gate sweep"):
+        crossing.gate_limit(sweep(2.0))
+
+
 def test_gate_limit_sums_both_outputs():
     table = sweep(0.5, 40e-9)
     table["i(volimitb)"] = list(table["i(volimit)"])

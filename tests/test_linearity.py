@@ -110,7 +110,7 @@ def test_drift_against_a_resistor():
     # a full-scale source of 2.55 uA in parallel with 1 / 20 MOhm loses 50 nA at 1 V: 5 LSB
     voltages = [step * 0.01 for step in range(101)]
     currents = [2.55e-6 - voltage / 20e6 for voltage in voltages]
-    assert compliance.drift_lsb(voltages, currents) == pytest.approx(5.0)
+    assert compliance.drift_lsb(voltages, currents, 1.0) == pytest.approx(5.0)
 
 
 @pytest.mark.parametrize("bump", [0.3, -0.3])
@@ -118,12 +118,12 @@ def test_drift_takes_largest_and_least_in_either_sense(bump):
     voltages = [step * 0.1 for step in range(11)]
     currents = [2.55e-6] * 11
     currents[5] += bump * 1e-8
-    assert compliance.drift_lsb(voltages, currents) == pytest.approx(0.3)
+    assert compliance.drift_lsb(voltages, currents, 1.0) == pytest.approx(0.3)
 
 
 def test_drift_just_past_half_an_lsb():
     voltages = [0.0, 0.5, 1.0]
-    assert compliance.drift_lsb(voltages, [2.55e-6, 2.55e-6, 2.55e-6 - 0.501e-8]) == pytest.approx(0.501)
+    assert compliance.drift_lsb(voltages, [2.55e-6, 2.55e-6, 2.55e-6 - 0.501e-8], 1.0) == pytest.approx(0.501)
 
 
 @pytest.mark.parametrize("voltages, currents, message", [
@@ -133,13 +133,30 @@ def test_drift_just_past_half_an_lsb():
 ])
 def test_drift_refuses_a_bad_sweep(voltages, currents, message):
     with pytest.raises(MeasureError, match=message):
-        compliance.drift_lsb(voltages, currents)
+        compliance.drift_lsb(voltages, currents, 0.5)
+
+
+def test_drift_refuses_a_short_sweep():
+    # a sweep that stops 10 mV short of the output range would leave its top end unjudged
+    with pytest.raises(MeasureError, match="ends at 0.99 V, short of 1 V"):
+        compliance.drift_lsb([0.0, 0.5, 0.99], [2.55e-6] * 3, 1.0)
+    assert compliance.drift_lsb([0.0, 0.5, 1.0], [2.55e-6] * 3, 1.0) == 0.0
 
 
 def test_compliance_command(tmp_path, capsys):
     lines = ["v-sweep current"] + [f"{step * 0.01:.4e} {2.55e-6 - step * 1e-11:.10e}" for step in range(101)]
     (tmp_path / "compliance.txt").write_text("\n".join(lines) + "\n")
-    assert compliance.main(["--folder", str(tmp_path)]) == 0
+    assert compliance.main(["--folder", str(tmp_path), "--top", "1.0"]) == 0
     assert capsys.readouterr().out.strip() == "fs_drift_lsb = 0.1"
+    assert compliance.main(["--folder", str(tmp_path), "--top", "1.5"]) == 1
     (tmp_path / "compliance.txt").write_text("v-sweep a b\n0 1 2\n0.1 1 2\n")
+    assert compliance.main(["--folder", str(tmp_path), "--top", "0.1"]) == 1
+
+
+def test_compliance_command_needs_the_range(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VOUT_MAX", raising=False)
+    (tmp_path / "compliance.txt").write_text("v-sweep current\n0 2.55e-6\n1 2.55e-6\n")
     assert compliance.main(["--folder", str(tmp_path)]) == 1
+    assert "no top of the output range" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_VOUT_MAX", "1.0")
+    assert compliance.main(["--folder", str(tmp_path)]) == 0

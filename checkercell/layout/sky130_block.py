@@ -1,32 +1,17 @@
 import klayout.db as db
 
 from checkercell.layout.sky130_bias import bias_mirror
-from checkercell.layout.sky130_devices import Sketch, boundary, on_grid, port, rule, via2_at, via_at
+from checkercell.layout.sky130_devices import Sketch, boundary, first_fit, on_grid, port, rule, via2_at, via_at
 from checkercell.layout.sky130_logic import Gate, thermometer_decoder
-from checkercell.layout.sky130_matrix import horizontal, import_cell, pins, stack_at, unary_matrix, vertical
+from checkercell.layout.sky130_matrix import (
+    _line, _line_pitch, _pad, _track_pitch, horizontal, import_cell, pins, stack_at, unary_matrix, vertical,
+)
 
 SPINES = ("CLK", "VBC", "VBP", "VDD", "VSS", "IOUTB", "IOUT")   # the matrix's pins left of its T pins
 EDGE_PORTS = {"CLK": "CLK", "VBP": "IREF", "VDD": "VDD", "VSS": "VSS", "IOUTB": "IOUTB", "IOUT": "IOUT"}
 
 
 # SIZES
-def _pad() -> int:
-    """Across the square metal 1 and metal 2 pads of a via, and the width of every metal 2 track."""
-    return rule("via.size") + 2 * rule("met1.via_enclosure_end")
-
-
-def _track_pitch() -> int:
-    return _pad() + rule("met2.space")
-
-
-def _line() -> int:
-    return rule("via2.size") + 2 * rule("met3.via2_enclosure")
-
-
-def _line_pitch() -> int:
-    return _line() + rule("met3.space")
-
-
 def _via2_reach() -> int:
     """From the centre of a via 2 to the end of its metal 2 pad."""
     return rule("via2.size") // 2 + rule("met2.via2_enclosure_end")
@@ -63,18 +48,7 @@ def decoder_lines(sketch: Sketch) -> dict[str, db.Box]:
 
 def pack(spans: dict[str, tuple[int, int]]) -> dict[str, int]:
     """Track index of each span, lowest free track first, spans taken from the left."""
-    ends: list[int] = []
-    tracks = {}
-    for net in sorted(spans, key=lambda net: spans[net]):
-        start, end = spans[net]
-        free = [index for index, last in enumerate(ends) if last + rule("met2.space") <= start]
-        if free:
-            tracks[net] = free[0]
-            ends[free[0]] = end
-        else:
-            tracks[net] = len(ends)
-            ends.append(end)
-    return tracks
+    return first_fit(sorted(spans, key=lambda net: spans[net]), spans, rule("met2.space"))
 
 
 # BLOCK

@@ -231,3 +231,21 @@ def via2_at(sketch: Sketch, centre: db.Point) -> tuple[db.Box, db.Box]:
     lower = grow(cut, rule("met2.via2_enclosure_end"), rule("met2.via2_enclosure"))
     upper = grow(cut, rule("met3.via2_enclosure"), rule("met3.via2_enclosure"))
     return sketch.box("met2", lower), sketch.box("met3", upper)
+
+
+# TRACKS
+def first_fit(order: list[str], spans: dict[str, tuple[int, int]], space: int) -> dict[str, int]:
+    """Track index of each span, taken in the given order, each on the lowest track whose last span
+    ends at least space before it starts."""
+    ends: list[int] = []
+    tracks = {}
+    for net in order:
+        start, end = spans[net]
+        free = [index for index, last in enumerate(ends) if last + space <= start]
+        if free:
+            tracks[net] = free[0]
+            ends[free[0]] = end
+        else:
+            tracks[net] = len(ends)
+            ends.append(end)
+    return tracks

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from checkercell.kits import sky130 as kit
 from checkercell.layout.sky130_devices import (
-    Sketch, area_rule, boundary, grow, li_over, mcon_at, nitride_cut, nm, poly_contact, port, rule,
+    Sketch, area_rule, boundary, first_fit, grow, li_over, mcon_at, nitride_cut, nm, poly_contact, port, rule,
     strip_contact, tap, tap_width, via_at, with_area,
 )
 from checkercell.netlist import cells
@@ -240,21 +240,12 @@ def thermometer_decoder(unit_current: float) -> Sketch:
             spans[conns["Y"]].append(left + gates[function].pins["Y down"].x)
     bits = [signal.name for signal in netlist.ports.values() if signal.name in spans]
     extents = {net: (0 if net in bits else min(xs) - pad // 2, max(xs) + pad // 2) for net, xs in spans.items()}
-    rows: list[int] = []
-    row_of = {}
-    for net in sorted(extents, key=lambda net: (extents[net][0], net)):
-        start, end = extents[net]
-        free = [index for index, last in enumerate(rows) if last + space <= start]
-        if free:
-            row_of[net] = free[0]
-            rows[free[0]] = end
-        else:
-            row_of[net] = len(rows)
-            rows.append(end)
+    row_of = first_fit(sorted(extents, key=lambda net: (extents[net][0], net)), extents, space)
+    rows = max(row_of.values()) + 1
     pitch = -(-(pad // 2 + space + width // 2) // rule("grid")) * rule("grid")
-    tracks = {net: pad // 2 + (len(rows) - 1 - row) * pitch for net, row in row_of.items()}
+    tracks = {net: pad // 2 + (rows - 1 - row) * pitch for net, row in row_of.items()}
     sample = next(iter(gates.values()))
-    bottom = pad // 2 + (len(rows) - 1) * pitch + pad // 2 + space - sample.rails["VSS"].bottom
+    bottom = pad // 2 + (rows - 1) * pitch + pad // 2 + space - sample.rails["VSS"].bottom
     height = sample.sketch.cell.bbox().height()
 
     # ROW

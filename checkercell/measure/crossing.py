@@ -49,7 +49,7 @@ def gate_limit(table: dict[str, list[float]]) -> float:
     threshold = PASSED_FRACTION * total[0]
     last = max(index for index, value in enumerate(total) if value >= threshold)
     if last == len(total) - 1:
-        return gate[last]
+        raise MeasureError(f"the pair still passes {PASSED_FRACTION:.0%} at the end of the gate sweep, {gate[last]:g} V")
     share = (total[last] - threshold) / (total[last] - total[last + 1])
     return gate[last] + share * (gate[last + 1] - gate[last])
 
