@@ -13,9 +13,17 @@ def ramp(errors: dict[int, float] | None = None, offset: float = 0.0) -> list[fl
 
 
 def write_sweep(path, currents, codes=None):
+    """A table as the bench writes it: sweep step, code and current, one line a step."""
     codes = list(range(len(currents))) if codes is None else codes
-    lines = ["v-sweep i(vout)"] + [f"{code:.10e} {current:.10e}" for code, current in zip(codes, currents)]
+    lines = ["v-sweep v(cv) i(vout)"] + [f"{step:.10e} {code:.10e} {current:.10e}"
+                                          for step, (code, current) in enumerate(zip(codes, currents))]
     path.write_text("\n".join(lines) + "\n")
+
+
+def walk() -> list[int]:
+    """The bench's order of codes: the binary part along a Gray code, backwards in every odd group of eight."""
+    gray = [0, 1, 3, 2, 6, 7, 5, 4]
+    return [8 * unary + gray[step if unary % 2 == 0 else 7 - step] for unary in range(32) for step in range(8)]
 
 
 # LINEARITY
@@ -86,9 +94,32 @@ def test_command_reads_the_sweep(tmp_path, capsys):
     assert float(printed["monotonic"]) == 1.0
 
 
+def test_walk_switches_one_cell_a_step():
+    # the order itself: every code once, and each step moves one binary bit or the unary count alone
+    order = walk()
+    assert sorted(order) == list(range(256))
+    for earlier, later in zip(order, order[1:]):
+        binary = bin((earlier ^ later) & 7).count("1")
+        unary = abs(later // 8 - earlier // 8)
+        assert (binary, unary) in ((1, 0), (0, 1))
+
+
+def test_command_sorts_the_walk_by_code(tmp_path, capsys):
+    # the bench writes the codes in walk order; the figures must come out as for counting order
+    currents = ramp({128: 0.25, 37: -0.1})
+    order = walk()
+    write_sweep(tmp_path / "linearity.txt", [currents[code] for code in order], order)
+    assert linearity.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = linearity.figures(currents)
+    for name, value in expected.items():
+        assert float(printed[name]) == pytest.approx(value, abs=1e-5)
+
+
 @pytest.mark.parametrize("codes, message", [
-    ([code + 0.5 for code in range(256)], "does not step through the codes"),
-    (list(range(1, 257)), "does not step through the codes"),
+    ([code + 0.5 for code in range(256)], "not a whole number"),
+    (list(range(1, 257)), "each of the codes 0 to 255 once; missing [0]"),
+    ([0] + list(range(255)), "holds code 0 twice"),
 ])
 def test_command_refuses_a_wrong_sweep(tmp_path, capsys, codes, message):
     write_sweep(tmp_path / "linearity.txt", ramp(), codes)
@@ -97,7 +128,8 @@ def test_command_refuses_a_wrong_sweep(tmp_path, capsys, codes, message):
 
 
 @pytest.mark.parametrize("text, message", [(None, "is missing"), ("", "is empty"),
-                                           ("v-sweep i(vout)\n0 0\n1 x\n", "line 3")])
+                                           ("v-sweep v(cv) i(vout)\n0 0 0\n1 1 x\n", "line 3"),
+                                           ("v-sweep i(vout)\n0 0\n1 1e-8\n", "the sweep step, the code and one current")])
 def test_command_fails_on_a_bad_file(tmp_path, capsys, text, message):
     if text is not None:
         (tmp_path / "linearity.txt").write_text(text)

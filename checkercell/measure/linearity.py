@@ -27,13 +27,23 @@ def figures(currents: list[float]) -> dict[str, float]:
 
 
 def sweep(path: Path) -> list[float]:
+    """The currents of codes 0 to 255 from a table of sweep step, code and current, in any order of codes."""
     table = read_table(path)
-    if len(table) != 2:
-        raise MeasureError(f"{path} must hold the code and one current, got {', '.join(table)}")
-    codes, currents = table.values()
-    if [round(code) for code in codes] != list(range(CODES)) or any(abs(code - round(code)) > 1e-6 for code in codes):
-        raise MeasureError(f"{path} does not step through the codes 0 to {CODES - 1}")
-    return currents
+    if len(table) != 3:
+        raise MeasureError(f"{path} must hold the sweep step, the code and one current, got {', '.join(table)}")
+    _, codes, currents = table.values()
+    if any(abs(code - round(code)) > 1e-6 for code in codes):
+        raise MeasureError(f"{path} holds a code that is not a whole number")
+    by_code = {}
+    for code, current in zip(codes, currents):
+        if round(code) in by_code:
+            raise MeasureError(f"{path} holds code {round(code)} twice")
+        by_code[round(code)] = current
+    if sorted(by_code) != list(range(CODES)):
+        missing = sorted(set(range(CODES)) - set(by_code))
+        raise MeasureError(f"{path} does not hold each of the codes 0 to {CODES - 1} once"
+                           + (f"; missing {missing[:5]}" if missing else ""))
+    return [by_code[code] for code in range(CODES)]
 
 
 def main(argv=None) -> int:
