@@ -19,7 +19,7 @@ First review
      - The SKY130 netlist would hold about 2,500 devices if each 8-LSB source were eight 1-LSB units with five-segment stacks. ngspice then takes about 74 s to reach one operating point, so 123 linearity runs a kit take hours.
      - high
      - The unary source is one series stack and one cascode: three devices on SKY130 (W 1.0 um, two segments of L 16 um, cascode W 1.0 um by L 1.0 um). The simulated SKY130 netlist holds at most 1,200 devices (800 in the first plan, raised in the third plan because a static latch and two buffers take about 16 devices a cell), and the 40-sample Monte Carlo at the extreme corners is a study outside CI. The binary sources repeat the unary segment at the unary width, which takes 31 devices for the three of them on SKY130 against 13 in the plan's count, because a narrower source did not hold its ratio over the corners (see the unit source note).
-     - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the whole-block count with ``trimdac8`` (issue 13)
+     - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the extracted SKY130 ``trimdac8`` holds 1,060 devices, but one linearity run takes 3 to 11 minutes instead of 30 s, so the linearity rows are not in CI yet (``doc/trimdac8.md``, issue 13)
    * - 2
      - A 5% gradient along the 8-slot rows lets the ``raster`` sequence through the sequence check (INL peaks at -0.43 LSB), while along the columns it reaches -2.0 LSB.
      - high
@@ -29,7 +29,7 @@ First review
      - A 10 nA unit at the SKY130 minimum width (0.42 um) becomes an illegal 0.21 um device under the ``half_width_source`` fault, and ngspice stops instead of failing DNL. On SG13G2 half of 0.15 um is below the PCell minimum.
      - high
      - Every unary source is at least twice the kit's minimum width (1.0 um on both kits), so a source at half width is still a legal device.
-     - ``tests/test_netlist.py`` (unary width at least twice the minimum); the ``half_width_source`` fault (issue 13)
+     - ``tests/test_netlist.py`` (unary width at least twice the minimum); not built yet: the ``half_width_source`` fault, whose target row ``dnl_min`` is not in sign-off while the linearity bench is not listed (issue 13)
    * - 4
      - A fault added before its target row passes cannot turn a pass into a fail, so the faults check fails and the verdict is FAIL.
      - medium
@@ -49,7 +49,7 @@ First review
      - The SG13G2 mismatch model varies W by 4 nm (one sigma) on every device, which alone gives 2.7% at W 0.15 um.
      - medium
      - The mismatch budget takes every term of the kit's mismatch model, and no SG13G2 source is narrower than 0.3 um (the unary source is 1.0 um, the binary sources 0.5 um).
-     - ``tests/test_netlist.py`` (source widths), the characterisation of ``doc/unit_source.md`` and its tests; the ``_mc`` linearity rows (issue 13)
+     - ``tests/test_netlist.py`` (source widths), the characterisation of ``doc/unit_source.md`` and its tests; the ``_mc`` linearity rows, measured outside CI (``doc/trimdac8.md``) and not in CI yet (issue 13)
    * - 8
      - The ring check asked for one polygon with one hole on the contact layer, so a correct guard ring of separate cuts failed.
      - low
@@ -59,7 +59,7 @@ First review
      - A 12 um by 30 um slot in a 6 by 10 grid is about 22,000 um2 on SKY130 before the decoder, bias and guard ring, against the 20,000 um2 stretch row.
      - low
      - The budget gives the expected area (about 28,000 um2 on SKY130, 10,000 um2 on SG13G2). The stretch row stays and prints unmet until the slot shrinks.
-     - the ``area`` stretch row, printed by signoff (issue 13)
+     - the ``area`` stretch row, printed by signoff: 38,528 um2 on SKY130 and 44,242 um2 on SG13G2, unmet
 
 Second review
 -------------
@@ -89,7 +89,7 @@ A second reading of the plan and the specification gave three more cases, and ea
      - The 40 mismatch samples bind only at ``tt``. With the same seeds, the current mismatch of the SKY130 unary source is 20% larger at ``fast_cold`` than at ``tt`` (0.838% against 0.699% of one source over 200 pairs, ``make characterise``), and 10% larger on SG13G2, so a sample at 0.45 LSB of DNL at ``tt`` can exceed 0.5 LSB at ``fast_cold`` unseen.
      - medium
      - The unit source budget of 0.88% now holds at every locked corner, which took the SKY130 source from two segments of L 14 um to two of L 16 um. The 40-sample study at ``slow_hot`` and ``fast_cold`` is held to the same DNL and INL limits, run on the block that is released, and is a release condition listed in pending until it passes.
-     - the unit source study at every corner (``tests/test_characterise.py``); not built yet: the linearity bench (issue 13) and the study at the extreme corners (issue 17); the pending rows ``study_mc_extremes`` name the case
+     - the unit source study at every corner (``tests/test_characterise.py``); the linearity bench, written and run outside CI (issue 13); not built yet: the study at the extreme corners (issue 17); the pending rows ``study_mc_extremes`` name the case
 
 Third review
 ------------
@@ -109,7 +109,7 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - Moving the 80 extreme-corner Monte Carlo runs a kit into CI rested on a claim that load times had fallen to a third, which did not hold at 1,000 devices (7.9 s against 7.5 s). A 1,008-device SKY130 deck takes about 30 s a run with its 257-point sweep, so the 160 runs would add about 80 CPU minutes, and the SG13G2 line of the CI table counted load time only.
      - medium
      - The 40-sample runs at ``slow_hot`` and ``fast_cold`` stay a study outside CI, run before every release and held by ``study_mc_extremes``. The CI table is rebased on 30 s a linearity run on both kits, about 57 minutes on 2 cores, and the levers that cut cost without touching a row are listed in the plan.
-     - not built yet: the timed linearity run of the extracted block and the CI wall time on 2 cores (issue 13), the Monte Carlo study (issue 17)
+     - the timed linearity runs of the extracted block and the CI table rebased on them (``doc/trimdac8.md``): 3 to 11 minutes a run on SKY130 and 11 to 17 on SG13G2, so the 43 runs a kit do not fit CI and the linearity rows stay pending (issue 13); not built yet: the Monte Carlo study (issue 17)
    * - 2
      - The series links between the pieces of a binary source are slow, high-impedance nodes. The middle link of the SKY130 1-LSB stack has about 160 fF and 0.8 us, and 2.5 fF of CLK coupling moves the 1-LSB current by about 0.28 LSB at every edge, with 0.15 LSB left after 500 ns. No bench saw it, since settling steps between codes 64 and 192 with D[2:0] at 0 and linearity is a DC sweep.
      - medium
@@ -119,7 +119,7 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - The area estimate came from a 200 um2 slot that is not drawn. The working slot of 12 um by 30 um gives 28,800 um2 for the 80 slots and about 35,000 um2 for the block, against 21,000 um2 in the plan.
      - low
      - The plan gives both ends of the estimate until a slot is drawn, and the 20,000 um2 stretch row prints unmet until then.
-     - the ``area`` stretch row, printed by signoff once ``trimdac8`` is laid out (issue 13); the drawn slot of ``current_cell`` (issue 11)
+     - the ``area`` stretch row, printed by signoff since ``trimdac8`` is laid out (38,528 um2 on SKY130, 44,242 um2 on SG13G2); the drawn slot of ``current_cell`` (issue 11)
    * - 4
      - The sequence check's held figures were those of the old 4 by 8 grid. On the 6 by 8 grid with binary pieces ``raster`` gave 2.26 LSB along the columns, 0.26 LSB along the rows and 1.10 LSB along the diagonal in one trial placement, so a test holding 2.1 LSB would fail or be loosened.
      - low

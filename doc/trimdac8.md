@@ -1,6 +1,6 @@
 # trimdac8
 
-`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its full-scale drift is measured in sign-off. Its linearity and dynamic rows are not yet, and this note says why.
+`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its full-scale drift is measured in sign-off. Its static linearity is measured outside CI, because one run of the linearity bench takes minutes where CI has room for under one, and this note gives the figures and the reasons. The dynamic rows are not measured yet.
 
 | Port | Direction | SKY130 edge | SG13G2 edge |
 |---|---|---|---|
@@ -24,43 +24,88 @@
 
 The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` at commit 17f9923 (21 December 2026). Both are over the 20,000 um2 stretch row, which prints unmet. The slot is the lever: on SKY130 about 15 um of the logic column in every current cell is empty and the decoder channels add about a third to the matrix width (see the matrix note). SG13G2's matrix carries 288 fF of wiring on IOUT and 335 fF on IOUTB, 178 fF of it IOUT to IOUTB along the rails, against the plan's 200 fF budget for all of IOUT. The settling bench will show whether this matters.
 
-## Static linearity on the schematic
+## Static linearity
 
-`benches/linearity.sp` sweeps all 256 codes in one DC analysis with CLK high, and `checkercell/measure/linearity.py` prints DNL and INL against the end-point line, full scale and monotonicity. `benches/compliance.sp` and `checkercell/measure/compliance.py` give the full-scale drift. Both measurements have their tests (hand-made currents: a single step error, a bow, a non-monotonic step, the worst in both orders, a resistor of known conductance, values either side of the limits, and bad files).
+`benches/linearity.sp` holds CLK high and solves all 256 codes in one DC sweep of 256 steps. The steps walk the codes so that each switches exactly one cell: the unary count rises once every eight steps, and in between the binary part follows a Gray code, forwards and backwards in turn. The bench writes the code of each step beside the IOUT current, and `checkercell/measure/linearity.py` sorts them by code and prints DNL and INL against the end-point line, full scale and monotonicity. The bench also holds one XSPICE `adc_bridge` that reads VDD and drives nothing. It is there for the simulator: under `ngbehavior=hsa`, which the SKY130 set-up selects, ngspice otherwise solves every point of a DC sweep as a new operating point (see below).
 
-One run of the linearity bench on the schematic at `tt` with nominal devices, before the binary trim (`signoff sim signoff/<scratch configuration> linearity --schematic --corner tt --samples 0`, not a sign-off):
+The walk and the event-driven instance change the order of work, not the answer. On the extracted SKY130 block at `tt` the walk gave the same current at every code as a counting-order sweep of the same netlist within 1.0e-6 LSB, and the KLU and Sparse solvers agreed within 3.1e-6 LSB (ngspice runs of the rendered sign-off deck, not a sign-off). The binary-to-unary carries agree with the unit source study, which simulates the sources alone with their drains at 0 V. The DNL at every carry (code 8, 16 and so on) against `make characterise`:
 
-| Figure | SKY130 | SG13G2 | Limit |
+| Kit | Corner | carries in the block, least to largest | carry of the unit source study |
 |---|---|---|---|
-| DNL, largest | 0.147 LSB | 0.020 LSB | 0.5 |
-| DNL, least | -0.026 LSB | -0.097 LSB | -0.5 |
-| INL, largest | 0.142 LSB | 0.093 LSB | 1 |
-| INL, least | -0.142 LSB | -0.093 LSB | -1 |
-| full scale | 2.549 uA | 2.517 uA | 2.304 to 2.816 |
-| monotonic | yes | yes | |
-| wall time of the run, on a machine shared with other runs | 9 min 43 s | 17 min 16 s | about 30 s planned |
+| SKY130 | tt | -0.0036 to -0.0034 LSB | -0.002 LSB |
+| SKY130 | fast_cold | +0.0024 to +0.0026 LSB | +0.001 LSB |
+| SG13G2 | tt | -0.0016 to -0.0013 LSB | -0.006 LSB |
+| SG13G2 | slow_hot | -0.0563 to -0.0558 LSB | -0.053 LSB |
+| SG13G2 | fast_cold | +0.0034 to +0.0036 LSB | -0.006 LSB |
 
-The largest DNL steps sit at the binary-to-unary carries (codes 8, 16, 24 and so on), 0.147 LSB on SKY130 and -0.097 LSB on SG13G2. The sizing study before the trim (its results as committed at b943b92) predicts the same carry from its source currents at `tt`, (I8 - I1 - I2 - I4) / LSB - 1 = 0.148 LSB on SKY130 and -0.101 LSB on SG13G2, so the DNL arithmetic agrees with a second simulation within 0.004 LSB. These runs predate the binary trim, which the unit source note describes: with it the sizing study puts the carry at -0.002 LSB on SKY130 and -0.006 LSB on SG13G2 at `tt`. The linearity of the trimmed block has not been run yet.
+The two agree within 0.01 LSB, so a factor of two or a swapped sign in the DNL arithmetic would show. An earlier run on the schematic before the trim agreed with the study's untrimmed carry within 0.004 LSB (0.147 LSB on SKY130, -0.097 LSB on SG13G2).
 
-## Full-scale drift
+With nominal devices, on the extracted block (`signoff sim signoff/<configuration> linearity` on a configuration that adds the bench to `trimdac8_<kit>.toml`, commit d06b533, 22 December 2026, not a sign-off):
 
-`benches/compliance.sp` holds code 255 with CLK high, forces IOUT from 0 V to `vout_max` in 10 mV steps with IOUTB at 0 V, and `checkercell.measure.compliance` prints the drift (largest minus least current) over the LSB taken at 0 V. The row `fs_drift` is met on the extracted block at every corner of both kits, and its pending rows are removed. Figures from `signoff run signoff/trimdac8_<kit>.toml` on 21 December 2026, in the change that lists the bench:
+| Figure | SKY130 tt | SKY130 slow_hot | SKY130 fast_cold | SG13G2 tt | SG13G2 slow_hot | SG13G2 fast_cold | Limit |
+|---|---|---|---|---|---|---|---|
+| DNL, largest | +0.0025 LSB | not finished | +0.0026 LSB | +0.0059 LSB | +0.0221 LSB | +0.0065 LSB | 0.5 |
+| DNL, least | -0.0038 LSB | not finished | -0.0013 LSB | -0.0026 LSB | -0.0563 LSB | -0.0049 LSB | -0.5 |
+| INL, largest | +0.0034 LSB | not finished | +0.0022 LSB | +0.0038 LSB | +0.0546 LSB | +0.0050 LSB | 1 |
+| INL, least | -0.0037 LSB | not finished | -0.0031 LSB | -0.0038 LSB | -0.0541 LSB | -0.0050 LSB | -1 |
+| full scale | 2.550 uA | not finished | 2.550 uA | 2.516 uA | 2.534 uA | 2.509 uA | 2.304 to 2.816 uA |
+| monotonic | yes | not finished | yes | yes | yes | yes |  |
 
-| Corner | SKY130, 0 to 1.0 V | SG13G2, 0 to 0.6 V | Limit |
-|---|---|---|---|
-| tt | 0.019 LSB | 0.009 LSB | 0.5 |
-| slow_hot | 0.027 LSB | 0.118 LSB | 0.5 |
-| fast_cold | 0.016 LSB | 0.012 LSB | 0.5 |
+Over mismatch samples at `tt`, in the same kind of run (SKY130 39 of the 40 samples; SG13G2 samples 1 to 12 only, since one SG13G2 run takes about 16 minutes, and 8 of those):
 
-The worst, SG13G2 at `slow_hot`, keeps 0.38 LSB of margin. It agrees with the unit source note, which put the SG13G2 drift at 125 C mostly down to junction leakage. A compliance run takes about 2 minutes on SKY130, where every sweep point is a fresh operating point (see below), and 8 s on SG13G2.
+| Figure | SKY130 worst, sample | SG13G2 worst, sample | Limit | Least margin |
+|---|---|---|---|---|
+| DNL, largest | +0.195 LSB, 17 | +0.119 LSB, 2 | 0.5 | 0.30 LSB |
+| DNL, least | -0.220 LSB, 6 | -0.129 LSB, 10 | -0.5 | 0.28 LSB |
+| INL, largest | +0.529 LSB, 2 | +0.213 LSB, 10 | 1 | 0.47 LSB |
+| INL, least | -0.358 LSB, 39 | -0.290 LSB, 6 | -1 | 0.64 LSB |
+| full scale | 2.515 to 2.592 uA | 2.486 to 2.541 uA | | |
+| monotonic | every sample | every sample | | |
+
+Every figure that was measured is within its limit. The least margin over the samples is 0.28 LSB of DNL and 0.47 LSB of INL, both on SKY130. Full scale and INL are the end-point figures of the bench. What was not measured, and why:
+
+- SKY130 `slow_hot` did not finish. After 100 minutes it had fallen back 66 times, and gmin stepping and source stepping both failed at most of those points, so ngspice reached each of them by its transient operating point. We stopped it.
+- Five samples stopped with no figures: SKY130 sample 12 and SG13G2 samples 5, 7, 8 and 12. At one step each, gmin stepping, source stepping and the transient operating point all failed ("Transient op failed, timestep too small"). These are failures of the simulation, not of the block, but a sign-off run would count each as a failed row, so they belong to the same problem as the run time below.
+- SG13G2 samples 13 to 40 were not run, for time.
 
 ## Why the static rows are not in sign-off yet
 
-A linearity run takes 10 to 17 minutes on the schematic, against about 30 s in the plan's CI budget, and signoff runs it 43 times a kit. A Newton iteration on the whole block costs about 5 ms on SKY130 and 6.5 ms on SG13G2, so 60 s a run leaves about 30 iterations a code, and the present deck needs about 730 to 780. The cause differs between the kits, from short ngspice runs on single cells and on the block:
+Signoff runs the linearity bench 43 times a kit (three corners and 40 samples at `tt`), and CI must end within 60 minutes on 2 cores. With the rest of CI at about 6 minutes and the two kits side by side, one run may take about 50 s. The runs above took far longer (wall times of single runs, eight-core machine shared with about seven other simulations, commit d06b533):
 
-- On SKY130 the sweep gets no carry-over from one point to the next. Under the kit's `ngbehavior=hsa`, which signoff sets, every DC sweep point is solved as a new operating point with gmin stepping, even when nothing changes: a sweep of a source connected to nothing cost about 185 iterations a point on one cell, and 3 to 23 with only that line removed. No code order or sub-stepping inside a DC sweep can help there.
-- On SG13G2 the sweep does carry over, but Newton fails at node D of any cell that switches: while the latch output ripples through the buffers one iteration at a time, SW and SWB are briefly not complementary and the high-impedance node D jumps. A step of DIN then falls back to an operating point with gmin stepping. A 1 GOhm path on D, s0 or SW removes the failure on one cell, which shows the node but is no fix, since it would take about 1 nA from an 80 nA cell.
-- Initial guesses help Newton but not the run time. With `.nodeset` on about 130 analog nodes of the block (source stacks, nodes D, bias) at their code-0 values, the SKY130 sweep of the extracted block needed no gmin stepping and 9,123 Newton iterations for all 256 codes, about 36 a code, yet the run still took 571 s: under `hsa` every DC point carries a setup of about 2 s that no option of the deck removes. On SG13G2 the same initial guesses changed nothing.
-- A transient staircase carries the solution over on both kits. With 1 ns edges and 1 us a code it matched the DC currents within 0.0006 LSB on SG13G2 over codes 0 to 3, but needed about 110 time points a code. With a loose truncation tolerance SKY130 came to about 45 time points a code and 0.015 LSB, and SG13G2 stopped with a time step too small at node IREF.
+| Kit | tt | slow_hot | fast_cold | samples at tt |
+|---|---|---|---|---|
+| SKY130 | 3 min 17 s | stopped after 100 min | 10 min 45 s | 2 min 2 s to 8 min 6 s |
+| SG13G2 | about 16 min | about 13 min | about 11 min | 16 min 6 s to 17 min 38 s |
 
-Until a formulation inside the budget is found, the linearity bench is not listed in the configurations, and the linearity rows and the `half_width_source` fault stay pending.
+A converged step costs 20 to 50 Newton iterations, about 3 ms each on SKY130 and 6.5 ms on SG13G2. The time goes into the steps where Newton, started from the last code, fails, and ngspice solves the point again from scratch with gmin stepping (about 900 iterations) or worse. The SKY130 run at `tt` fell back at 43 of 256 points, the samples that finished at 48 to 109, `fast_cold` at 163, and on SG13G2 nearly every point falls back. What we found, from ngspice runs of the rendered decks on the extracted block and on the schematic:
+
+- Under `hsa` the DC sweep solves every point from scratch, even one where nothing changes. ngspice does so in its HSPICE mode unless the circuit holds an event-driven instance, so the bench now holds one. This took the SKY130 run at `tt` from about 10 minutes to about 3. Without it the currents of codes 0 to 15 differed from those with it by 7e-9 LSB.
+- Steps that switch several cells at once fail far more often. In counting order 140 of 255 steps failed on SKY130 (`tt`, extracted), and 42 in the walk.
+- The local latch has nodes that float while CLK is high (nin, nfb and pfb of its two clocked inverters sit between two off devices). A gmin-stepped solution and a source-stepped one put them up to 1 V apart, and from the gmin-stepped one Newton did not converge again even at a step that changed nothing. Tying those nodes to a rail through 100 GOhm, in a copy of the netlist, removed that failure. This is a diagnosis, not a design.
+- Node D of a switching cell leaves the rails. While the new latch state ripples through the buffers one Newton iteration at a time, SW and SWB are both high for a moment, both switches are off and the cascode drives 80 nA into D. On SG13G2, whose models are compiled with OpenVAF, a step fails this way at almost every code, even with `itl2` at 1,000.
+- These did not help: `itl2` from 100 to 1,000, `reltol` from 1e-6 to 1e-3, `vntol` and `abstol`, `gminfactor`, source stepping or the transient operating point in place of gmin stepping, `rshunt` (more failures on SKY130), `nodedamping` (ngspice applies it only to operating points), `gmin` of 1e-10 (fewer failures, but 0.03 LSB of error a cell), lowering CLK while the decoder moves, and initial guesses (`.nodeset` on 613 nodes cut the fallbacks but raised the cost of an iteration from 3.6 ms to 28 ms). A transient staircase needed 4 to 6 s a code.
+
+The first two are mended in the bench. The other two are in the cells, and the cost will only come down by a change to them: a latch that leaves no node floating while transparent, and switch drive that keeps SW and SWB complementary, or a device that holds D while both switches are off. We tried such changes on copies of the schematic netlist (64 steps of the walk, `tt`, not a sign-off):
+
+| Change | SKY130 devices | SKY130 fallbacks in 64 steps | SG13G2 fallbacks in 64 steps | IOUT against the present cells |
+|---|---|---|---|---|
+| none | 1,060 | 8 | 63 | |
+| transmission-gate latch | 992 | 22 | not run | within 1e-15 A |
+| cross-coupled NOR switch driver | 1,196 | 9 | not run | within 1e-15 A |
+| both | 1,128 | 3 | 63 | within 1e-15 A |
+| both, and the switch bodies on D | 1,128 | 1 | 62 | 0.007 to 0.009 LSB lower on SKY130 |
+
+Over all 256 steps on SKY130 the last row fell back 10 times and ran in 45 s, against 34 times and 117 s for the present cells, but its separate well for every switch pair moves every current by up to 9e-11 A and costs area, and its NOR driver has floating nodes of its own. The other rows gave no gain over 256 steps. On SG13G2 no change to the cells helped: a lone `lsb_cell` with its stacked 1-LSB source fails at every step even with ideal switch gates, and a single 162.6 um device fails as well. What did converge on SG13G2 was splitting each switch event into two DC points, the new switch on first and the old one off second, which a bench cannot do inside the cells. The PSP models of the kit, compiled with OpenVAF, give ngspice no voltage limiting, which may be why, though we have not shown it. So no change found so far brings the cost inside CI on both kits.
+
+Until then the linearity bench is not listed in the configurations. The linearity rows and the `half_width_source` fault stay pending, each linearity row with its measured worst value.
+
+## CI time
+
+The plan budgets CI from a linearity run of about 30 s. Measured on this block:
+
+| Item, one kit | SKY130 CPU minutes | SG13G2 CPU minutes |
+|---|---|---|
+| everything that CI runs today (build, drc, lvs, pex, crossing, compliance, start-up, faults, tests) | 5 | 4 |
+| linearity, 43 runs | about 200 | about 600 |
+
+The first row is the wall time of each kit's `signoff run` in the last clean-clone CI on 2 cores (323 s and 208 s, the two side by side). The second row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run. On 2 cores that is about 7 hours of CI, against 60 minutes. The SKY130 netlist that signoff simulates holds 1,060 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.
