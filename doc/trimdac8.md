@@ -108,4 +108,4 @@ The plan budgets CI from a linearity run of about 30 s. Measured on this block:
 | everything that CI runs today (build, drc, lvs, pex, crossing, compliance, start-up, faults, tests) | 5 | 4 |
 | linearity, 43 runs | about 200 | about 600 |
 
-The first row is the wall time of each kit's `signoff run` in the last clean-clone CI on 2 cores (323 s and 208 s, the two side by side). The second row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run. On 2 cores that is about 7 hours of CI, against 60 minutes. The SKY130 netlist that signoff simulates holds 1,060 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.
+The first row is the wall time of each kit's `signoff run` in the clean-clone CI at commit c9a8bb6 on 2 cores (`taskset -c 0,1`, empty HOME): 265 s and 170 s, the two side by side, and 4 min 55 s for the whole of `.ci/run`. The second row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run. On 2 cores that is about 7 hours of CI, against 60 minutes. The SKY130 netlist that signoff simulates holds 1,060 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.
