@@ -15,8 +15,8 @@ Static linearity of trimdac8 over all 256 codes in one DC sweep with CLK held hi
 * The one XSPICE instance, an adc_bridge reading VDD and driving nothing, is for the simulator only. Under
 * ngbehavior=hsa, which the SKY130 set-up selects, ngspice solves every point of a DC sweep from scratch
 * unless the circuit holds an event-driven instance; with it each point starts from the last one. It loads
-* nothing in the circuit. The currents agree with those of a counting-order sweep without it within 1e-6
-* LSB (doc/trimdac8.md).
+* nothing in the circuit. With it the currents of codes 0 to 15 moved by under 1e-8 LSB, and the walk gave
+* the currents of a counting-order sweep within 1e-6 LSB (doc/trimdac8.md).
 * One LSB is 0.4 percent of full scale, so the tolerance is tightened as in the sizing study.
 .options reltol=1e-6 klu
 
@@ -39,7 +39,7 @@ bcv cv 0 v = 8 * v(u) + v(b0) + 2 * v(b1) + 4 * v(b2)
 bd0 d0 0 v = {vdd} * v(b0)
 bd1 d1 0 v = {vdd} * v(b1)
 bd2 d2 0 v = {vdd} * v(b2)
-bd3 d3 0 v = {vdd} * (floor(v(u) + 0.5) - 2 * floor((v(u) + 0.5) / 2))
+bd3 d3 0 v = {vdd} * v(odd)
 bd4 d4 0 v = {vdd} * (floor((v(u) + 0.5) / 2) - 2 * floor((v(u) + 0.5) / 4))
 bd5 d5 0 v = {vdd} * (floor((v(u) + 0.5) / 4) - 2 * floor((v(u) + 0.5) / 8))
 bd6 d6 0 v = {vdd} * (floor((v(u) + 0.5) / 8) - 2 * floor((v(u) + 0.5) / 16))

@@ -1,7 +1,13 @@
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from checkercell.measure import compliance, linearity
-from checkercell.measure.tables import MeasureError
+from checkercell.measure.tables import MeasureError, read_table
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "linearity.sp"
 
 UNIT = 10e-9
 
@@ -114,6 +120,24 @@ def test_command_sorts_the_walk_by_code(tmp_path, capsys):
     expected = linearity.figures(currents)
     for name, value in expected.items():
         assert float(printed[name]) == pytest.approx(value, abs=1e-5)
+
+
+def test_bench_writes_the_code_it_drives(tmp_path):
+    # the bench's own decode, run by ngspice without the block: at every step the written code must be
+    # the one on D[7:0], every code must come once, and the order must be the walk
+    deck = BENCH.read_text().replace("{vdd}", "1.8").replace("{rload}", "100k")
+    deck = re.sub(r"^(xdut|asolver|\.model solver_bridge) .*$", "", deck, flags=re.M)
+    deck = deck.replace("wrdata linearity.txt v(cv) i(vout)",
+                        "wrdata bits.txt v(cv) " + " ".join(f"v(d{bit})" for bit in range(8)))
+    deck = deck.replace("* LOADS", "* LOADS\nriout iout 0 1\nrioutb ioutb 0 1")
+    (tmp_path / "bits.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "bits.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    table = read_table(tmp_path / "bits.txt")
+    written = [round(code) for code in table["v(cv)"]]
+    driven = [sum((1 << bit) for bit in range(8) if table[f"v(d{bit})"][step] > 0.9) for step in range(len(written))]
+    assert written == driven
+    assert written == walk()
 
 
 @pytest.mark.parametrize("codes, message", [
