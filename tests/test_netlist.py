@@ -230,11 +230,12 @@ PORTS = {
     "aoi21": "VDD VSS A1 A2 B Y",
     "oai21": "VDD VSS A1 A2 B Y",
 }
-# Devices after flattening, written out: source stack and cascode, pair, latch of 12, two buffers.
+# Devices after flattening, written out: source stack and cascode, pair, latch of 12, two buffers of
+# three devices on SKY130 and two on SG13G2.
 DEVICES = {
-    "sky130": {"switch_buffer": 2, "local_latch": 12, "current_cell": 21, "lsb_cell": 54, "bias_mirror": 17,
-               "thermometer_decoder": 190, "dummy_source": 3, "guard_ring": 0, "unary_matrix": 841,
-               "trimdac8": 1060},
+    "sky130": {"switch_buffer": 3, "local_latch": 12, "current_cell": 23, "lsb_cell": 60, "bias_mirror": 17,
+               "thermometer_decoder": 190, "dummy_source": 3, "guard_ring": 0, "unary_matrix": 909,
+               "trimdac8": 1128},
     "sg13g2": {"switch_buffer": 2, "local_latch": 12, "current_cell": 20, "lsb_cell": 54, "bias_mirror": 8,
                "thermometer_decoder": 190, "dummy_source": 2, "guard_ring": 0, "unary_matrix": 761,
                "trimdac8": 971},
@@ -273,26 +274,38 @@ def test_cell_set_of_the_default_configuration(built):
                                     *PORTS])
 
 
+# The SKY130 buffer's pull-up is gated by the other switch gate, B.
+GATED_PORTS = {"sky130": {"switch_buffer": "VDD VSS A B Y"}, "sg13g2": {}}
+
+
 @pytest.mark.parametrize("name", PORTS)
 def test_ports_and_device_counts(built, name):
     kit, texts = built
-    assert f".SUBCKT {name}\n+ {PORTS[name]} \n" in texts[name]
+    ports = GATED_PORTS[kit].get(name, PORTS[name])
+    assert f".SUBCKT {name}\n+ {ports} \n" in texts[name]
     expected = GATE_DEVICES[name] if name in GATE_DEVICES else DEVICES[kit][name]
     assert device_count(subcircuits(texts[name]), name) == expected
 
 
-def test_buffer_is_strong_down_weak_up(built):
+def test_buffer_rises_late(built):
     kit, texts = built
     module = kits.load(kit)
     devices = {device["name"]: device for device in parse_devices(texts["switch_buffer"])}
     up, down = devices["xmup"], devices["xmdown"]
-    assert up["nodes"] == ["Y", "A", "VDD", "VDD"] and up["model"] == DEVICE[kit]
     assert down["nodes"] == ["Y", "A", "VSS", "VSS"] and down["model"] != DEVICE[kit]
+    assert up["model"] == DEVICE[kit]
     assert to_um(up["l"], kit) == pytest.approx(module.BUFFER_PULL_UP.length)
     assert to_um(down["w"], kit) == pytest.approx(module.BUFFER_PULL_DOWN.width)
-    # strength as W / L: the pull-down is many times the pull-up
-    strength = lambda device: to_um(device["w"], kit) / to_um(device["l"], kit)
-    assert strength(down) > 10 * strength(up)
+    if kit == "sky130":
+        # the pull-up hangs from a PMOS on B, so Y rises only while the other switch gate is low
+        gate = devices["xmgate"]
+        assert gate["nodes"] == ["u", "B", "VDD", "VDD"] and gate["model"] == DEVICE[kit]
+        assert up["nodes"] == ["Y", "A", "u", "VDD"]
+    else:
+        # strength as W / L: the pull-down is many times the pull-up
+        assert up["nodes"] == ["Y", "A", "VDD", "VDD"]
+        strength = lambda device: to_um(device["w"], kit) / to_um(device["l"], kit)
+        assert strength(down) > 10 * strength(up)
 
 
 def test_set_bit_steers_to_iout(built):
@@ -301,8 +314,12 @@ def test_set_bit_steers_to_iout(built):
     table = subcircuits(texts["current_cell"])
     instances = {name: (nodes, model) for name, nodes, model in table["current_cell"]}
     assert instances["xlatch"] == (["VDD", "VSS", "CLK", "DIN", "Q", "QB"], "local_latch")
-    assert instances["xbuf"] == (["VDD", "VSS", "Q", "SW"], "switch_buffer")
-    assert instances["xbufb"] == (["VDD", "VSS", "QB", "SWB"], "switch_buffer")
+    if kit == "sky130":
+        assert instances["xbuf"] == (["VDD", "VSS", "Q", "SWB", "SW"], "switch_buffer")
+        assert instances["xbufb"] == (["VDD", "VSS", "QB", "SW", "SWB"], "switch_buffer")
+    else:
+        assert instances["xbuf"] == (["VDD", "VSS", "Q", "SW"], "switch_buffer")
+        assert instances["xbufb"] == (["VDD", "VSS", "QB", "SWB"], "switch_buffer")
     assert instances["xpair"] == (["VDD", "VSS", "D", "SW", "SWB", "IOUT", "IOUTB"], "switch_pair")
     assert instances["xsrc"] == (["VDD", "VSS", "VBP", "VBC", "D"], "unit_source")
     latch = {name: nodes for name, nodes, _ in table["local_latch"]}

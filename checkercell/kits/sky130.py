@@ -28,8 +28,9 @@ SWITCH = Device(width=0.42, length=0.15)
 # DIGITAL, L 0.25 UM TO CUT LEAKAGE AT FF AND 125 C
 LOGIC_NMOS = Device(width=0.42, length=0.25)
 LOGIC_PMOS = Device(width=0.42, length=0.25)
-BUFFER_PULL_DOWN = Device(width=0.84, length=0.25)
-BUFFER_PULL_UP = Device(width=0.42, length=4.0)    # weak by its length, sets the slow rise
+BUFFER_PULL_DOWN = Device(width=0.42, length=0.25)
+BUFFER_PULL_UP = Device(width=0.42, length=0.25)   # in series with BUFFER_GATE, so Y rises once the other switch is on
+BUFFER_GATE = Device(width=0.42, length=0.25)      # gate of the pull-up on the other switch gate
 
 # BIAS MIRROR
 CASCODE_BIAS = Device(width=0.5, length=16.0, count=2)   # diode on 80 nA for VBC
@@ -72,6 +73,8 @@ LAYERS = {
     "met2_pin": (69, 16),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
 }
 
 # RULES
@@ -128,6 +131,15 @@ RULES = {
     "met3.width": 0.3,                  # m3.1
     "met3.space": 0.3,                  # m3.2
     "met3.via2_enclosure": 0.065,       # m3.4
+    "met3.area": 0.24,                  # m3.6
+    "met3.wide_space": 0.4,             # m3.3c, m3.3d, next to metal 3 over 3 um wide
+    "via3.size": 0.2,                   # via3.1
+    "via3.space": 0.2,                  # via3.2
+    "met3.via3_enclosure": 0.06,        # via3.4
+    "met3.via3_enclosure_end": 0.09,    # via3.5
+    "met4.width": 0.3,                  # m4.1
+    "met4.space": 0.3,                  # m4.2
+    "met4.via3_enclosure": 0.065,       # m4.3
 }
 
 # GUARD RING CHECK

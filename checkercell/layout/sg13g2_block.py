@@ -127,7 +127,7 @@ def trimdac8(config, matrix, decoder, bias, inverter) -> tuple[db.Layout, db.Cel
 
     # BIAS MIRROR EAST OF THE TRUNKS, LEVEL WITH THE TOP ROW
     bias_box = bias[1].bbox()
-    offset = db.Vector(trunks["VDD"] + 2 * m2_pitch - bias_box.left, matrix_box.top - bias_box.top)
+    offset = db.Vector(max(trunks.values()) + 2 * m2_pitch - bias_box.left, matrix_box.top - bias_box.top)
     bias_box, bias_pins = _place(drawing, bias, offset)
     for name in ("VDD", "VSS"):
         rail = bias_pins[name]

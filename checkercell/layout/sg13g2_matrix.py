@@ -12,7 +12,8 @@ from checkercell.sequence import placement
 from checkercell.sizing import UNARY_WEIGHT, source_geometry
 
 ROW_NETS = ("VSS", "VBC", "VDD", "VBP", "CLK")       # horizontal Metal3 tracks over a row
-TRUNKS = ("VBP", "VBC", "CLK", "VSS", "IOUT", "IOUTB", "VDD")   # vertical Metal2 east of the ring, west to east
+TRUNKS = ("VBP", "VBC", "VDD", "CLK", "VSS", "IOUT", "IOUTB")   # vertical Metal2 east of the ring, west to east, CLK between supplies
+TRUNK_GAPS = {"IOUT": 8, "IOUTB": 8}    # empty Metal2 pitches west of an output trunk
 SLOT_NETS = {
     "unary": ("VSS", "VBC", "VDD", "VBP", "CLK"),
     "dummy": ("VSS", "VDD"),
@@ -171,11 +172,13 @@ def source_piece(unit_current: float, kind: str, footprint: db.Box,
     upper, lower = series(drawing, columns)
     vbp = drawing.draw("metal1", pads[0] + pads[-1])
     pins = {"VBP": reference_pins["VBP"]}
+    gate_lines = [vbp, pins["VBP"]]
     if vbp != pins["VBP"]:
         # The strap is kept narrow, so the pads it joins stay under the M1.e width and the riser needs only M1.b.
         half = _rule("M1.a") // 2
         middle = _centre(pins["VBP"]).x
-        drawing.draw("metal1", db.Box(middle - half, _centre(vbp).y, middle + half, _centre(pins["VBP"]).y))
+        gate_lines.append(drawing.draw("metal1", db.Box(middle - half, _centre(vbp).y, middle + half,
+                                                        _centre(pins["VBP"]).y)))
     devices = list(columns)
 
     # CASCODE
@@ -230,6 +233,15 @@ def source_piece(unit_current: float, kind: str, footprint: db.Box,
                base + tap["psd"].top - implant.bottom + _rule("pSD.b"))
     ptap = drawing.place("ptap1", {}, db.Trans.R0, "metal1", vss.p1 - db.Vector(0, drop))
     pins["VSS"] = ptap.box("metal1") + vss
+
+    # VDD OVER THE GATE, AS IN CURRENT_CELL
+    gate = columns[0].box("gatpoly")
+    plate = db.Region(db.Box(pins["VDD"].left, gate.bottom + _rule("M1.e"), min(gate.right, left - _rule("M1.e")),
+                             gate.top - _rule("M1.e")))
+    for box in gate_lines:
+        plate -= db.Region(box.enlarged(_rule("M1.e"), _rule("M1.e")))
+    for polygon in plate.each():
+        drawing.top.shapes(drawing.layer("metal1")).insert(polygon)
 
     for name, box in pins.items():
         drawing.pin(name, box)
@@ -312,7 +324,7 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     points["VDD"] = db.Point(_centre(spine).x, _centre(stub).y)
     outputs = sorted((box for box in (polygon.bbox() for polygon in cell_metal2.each())
                       if box.left <= footprint.left and box.right >= footprint.right), key=lambda box: box.bottom)
-    rails = {"IOUTB": outputs[0], "IOUT": outputs[1]}     # outputs() draws IOUT above IOUTB
+    rails = {"IOUT": outputs[0], "IOUTB": outputs[1]}     # outputs() draws IOUT below IOUTB
 
     # PIECE ROWS
     piece_rows = sorted({slot.row for slot in plan.slots if slot.kind == "piece"})
@@ -359,7 +371,8 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     for column in by_column.values():
         column.sort(key=lambda slot: slot.row)
     lines = max(len(column) for column in by_column.values())
-    pitch_x = _snap_up(width + (lines + 1) * _rule("M2.b") + lines * _rule("M2.a"))
+    guarded = lines + 2       # the decoder lines of a column and a VDD shield on each side
+    pitch_x = _snap_up(width + (guarded + 1) * _rule("M2.b") + guarded * _rule("M2.a"))
 
     # LINK CHANNEL
     weights = sorted(config.binary_weights)
@@ -406,7 +419,11 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     ring_line_x = ring_box.right - ring_width() // 2
 
     # TRUNKS AND STEERING
-    trunk_x = {name: _snap_up(ring_box.right + 2 * m2_pitch) + index * m2_pitch for index, name in enumerate(TRUNKS)}
+    trunk_x, x = {}, _snap_up(ring_box.right + 2 * m2_pitch)
+    for name in TRUNKS:
+        x += TRUNK_GAPS.get(name, 0) * m2_pitch
+        trunk_x[name] = x
+        x += m2_pitch
     channel_bottom = below * pitch_y + footprint.top + _rule("M3.b") + m3_half
     tracks = [channel_bottom + index * m3_pitch for index in range(channel)]
     steering_origin = db.Vector(trunk_x[TRUNKS[-1]] + 2 * m2_pitch - steering_box.left,
@@ -434,39 +451,86 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
             cut(drawing, "via2", db.Point(trunk_x[net], y))
             trunk_spans[net].append(y)
 
+    # SHIELDS ABOVE THE GATE LINES
+    # VBP and VBC recover from a kick over microseconds, so a VDD track above each keeps CLK and the
+    # decoder hops off them. Each entry of crossings spans a gate line and its shield, where the decoder
+    # lines dive to Metal1 under a VDD plate.
+    crossings = []
+    for row in range(plan.rows):
+        for net in ("VBP", "VBC"):
+            drops = [points[net].x + origin(row, column).x for column in range(plan.columns)
+                     if net in slot_nets[kinds[(row, column)]]]
+            if not drops:
+                continue
+            y = row * pitch_y + points[net].y + m3_pitch
+            wire(drawing, "metal3", db.Point(min(drops), y), db.Point(trunk_x["VDD"], y))
+            cut(drawing, "via2", db.Point(trunk_x["VDD"], y))
+            trunk_spans["VDD"].append(y)
+            crossings.append((y - 3 * m3_pitch, y + 2 * m3_pitch, y, min(drops)))
+
     # OUTPUT RAILS
     # The cells' IOUT and IOUTB rails run on Metal2, so they hop the gaps between slots on Metal3
-    # over the decoder lines. Their vias are staggered because Magic merges Via2 cuts of two nets
-    # that stand in line at the least spacing into one contact.
+    # over the decoder lines.
     for row in range(plan.rows):
         if not any(kinds[(row, column)] == "unary" for column in range(plan.columns)):
             continue
         for net, rail in rails.items():
             y = row * pitch_y + _centre(rail).y
-            inset = end_reach + (m3_pitch if net == "IOUTB" else 0)
             for column in range(plan.columns):
                 base = origin(row, column)
                 if kinds[(row, column)] != "unary":
                     drawing.draw("metal2", rail.moved(base))
-                west = db.Point(base.x + footprint.left + inset, y)
-                east = db.Point(base.x + footprint.right - inset, y)
+                west = db.Point(base.x + footprint.left + end_reach, y)
+                east = db.Point(base.x + footprint.right - end_reach, y)
                 cut(drawing, "via2", east)
                 if column > 0:
                     cut(drawing, "via2", west)
                     wire(drawing, "metal3", east - db.Vector(pitch_x, 0), west)
-            east = db.Point((plan.columns - 1) * pitch_x + footprint.right - inset, y)
+            east = db.Point((plan.columns - 1) * pitch_x + footprint.right - end_reach, y)
             wire(drawing, "metal3", east, db.Point(trunk_x[net], y))
             cut(drawing, "via2", db.Point(trunk_x[net], y))
             trunk_spans[net].append(y)
 
     # DECODER LINES
-    # Each line rises in the gap east of its column to the DIN pad of its cell.
-    rising = {}
+    # Each line rises in the gap east of its column to the DIN pad of its cell. The line of the lowest
+    # row runs easternmost, so the shortest line passes the source gates of the next column.
+    def rise(x: int, start: int, end: int, outer: bool) -> None:
+        """Metal2 from start to end, on Metal1 under each gate line and its shield. Magic merges Via1 cuts
+        that stand in line at the least spacing, so the dives of neighbouring lines differ in length."""
+        for low, high, _, west in sorted(crossings):
+            if x < west or low <= start or end <= high:
+                continue
+            if outer:
+                low, high = low - 2 * m2_pitch, high + 2 * m2_pitch
+            wire(drawing, "metal2", db.Point(x, start), db.Point(x, low))
+            for point in (db.Point(x, low), db.Point(x, high)):
+                cut(drawing, "via1", point)
+            half, reach = _half("V1.a") + _rule("V1.c"), _half("V1.a") + _rule("V1.c1")
+            drawing.draw("metal1", db.Box(x - half, low - reach, x + half, high + reach))
+            start = high
+        last = wire(drawing, "metal2", db.Point(x, start), db.Point(x, end))
+        grow = _snap_up(max(0, math.ceil(_area_rule("M2.d") / last.width()) - last.height()) // 2)
+        drawing.draw("metal2", last.enlarged(0, grow))
+
+    rising, guards = {}, []
     for column, cells in by_column.items():
         gap = column * pitch_x + footprint.right + _rule("M2.b") + m2_half
         for index, slot in enumerate(cells):
-            rising[slot.index] = (db.Point(gap + index * m2_pitch, 0), slot)
+            rising[slot.index] = (gap + (len(cells) - index) * m2_pitch, slot, index % 2 == 1)
+        guards += [gap, gap + (len(cells) + 1) * m2_pitch]
     bands = [(column * pitch_x + footprint.right - m2_pitch, (column + 1) * pitch_x + m2_pitch) for column in by_column]
+
+    # PLATES OVER THE DIVES
+    for column, cells in by_column.items():
+        gap = column * pitch_x + footprint.right + _rule("M2.b") + m2_half
+        east = gap + (len(cells) + 1) * m2_pitch
+        for low, high, shield, west in crossings:
+            if gap < west:
+                continue
+            drawing.draw("metal2", db.Box(gap - m2_half, low + end_reach + _rule("M2.b"), east + m2_half,
+                                          high - end_reach - _rule("M2.b")))
+            cut(drawing, "via2", db.Point(gap, shield))
+
     entries, x = [], grid.left + m2_pitch
     while len(entries) < len(rising):
         if not any(low <= x <= high for low, high in bands):
@@ -475,17 +539,17 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     decoder_top = ring_box.bottom - _rule("M3.b") - m3_half
     bottom = decoder_top - len(rising) * m3_pitch - m2_pitch
     for index in range(len(rising)):
-        gap, slot = rising[index]
+        x, slot, outer = rising[index]
         y = decoder_top - index * m3_pitch
         din = points["DIN"] + origin(slot.row, slot.column)
         entry = db.Point(entries[index], y)
         wire(drawing, "metal2", db.Point(entry.x, bottom), entry)
         cut(drawing, "via2", entry)
-        wire(drawing, "metal3", entry, db.Point(gap.x, y))
-        cut(drawing, "via2", db.Point(gap.x, y))
-        wire(drawing, "metal2", db.Point(gap.x, y), db.Point(gap.x, din.y))
-        cut(drawing, "via2", db.Point(gap.x, din.y))
-        wire(drawing, "metal3", db.Point(gap.x, din.y), din)
+        wire(drawing, "metal3", entry, db.Point(x, y))
+        cut(drawing, "via2", db.Point(x, y))
+        rise(x, y, din.y, outer)
+        cut(drawing, "via2", db.Point(x, din.y))
+        wire(drawing, "metal3", db.Point(x, din.y), din)
         stack(drawing, din, metal2["unary"].moved(origin(slot.row, slot.column)))
         pin(drawing, "metal2", f"T{index}", db.Box(entry.x - m2_half, bottom - end_reach, entry.x + m2_half,
                                                     bottom - end_reach + 2 * _rule("M2.a")))
@@ -500,6 +564,14 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         cut(drawing, "via2", db.Point(trunk_x["VDD"], y))
         trunk_spans["VDD"].append(y)
 
+    # The link drops are Metal2 like the decoder lines, so VDD shields flank the decoder lines past the
+    # piece rows, tied to the VDD tracks of the channel.
+    for x in guards:
+        wire(drawing, "metal2", db.Point(x, below * pitch_y + footprint.bottom),
+             db.Point(x, above * pitch_y + footprint.top))
+        for index in range(0, channel, 2):
+            cut(drawing, "via2", db.Point(x, tracks[index]))
+
     def drop(point: db.Point, y: int) -> None:
         cut(drawing, "via1", point)
         wire(drawing, "metal2", point, db.Point(point.x, y))
@@ -508,8 +580,14 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     def absolute(slot, node: str) -> db.Point:
         return links[kinds[(slot.row, slot.column)]][node] + origin(slot.row, slot.column)
 
+    def signal_y(track: int) -> int:
+        """The D tracks take the top of the channel, next to the end pieces, with the westmost target lowest
+        so that no D track crosses another on its way down to the steering cell. The links run below."""
+        order = len(d_links) - 1 - track if track < len(d_links) else track
+        return tracks[channel - 2 - 2 * order]
+
     for link in link_list:
-        y = tracks[2 * link["track"] + 1]
+        y = signal_y(link["track"])
         for slot, node in link["ends"]:
             drop(absolute(slot, node), y)
         wire(drawing, "metal3", db.Point(link["span"][0], y), db.Point(link["span"][1], y))
@@ -517,9 +595,14 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         first = plan.pieces(weight)[0]
         drop(absolute(first, "upper"), tracks[0] if first.row == below else tracks[-1])
     for link in d_links:
-        y = tracks[2 * link["track"] + 1]
+        y = signal_y(link["track"])
         start = absolute(link["slot"], "D")
         drop(start, y)
+
+        # VDD between the D drop and the link drop of its piece
+        middle = _snap_down((start.x + absolute(link["slot"], "upper").x) // 2)
+        wire(drawing, "metal2", db.Point(middle, start.y), db.Point(middle, y))
+        cut(drawing, "via2", db.Point(middle, tracks[-1]))
         target = _centre(lsb[link["name"]])
         wire(drawing, "metal3", db.Point(start.x, y), db.Point(target.x, y))
         wire(drawing, "metal3", db.Point(target.x, y), target)
@@ -531,8 +614,8 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
              "CLK": _centre(lsb["CLK"])}
     steering_rails = sorted((box for box in (polygon.bbox() for polygon in steering_metal2.each())
                              if box.width() >= steering_box.width()), key=lambda box: box.bottom)
-    for net, rail in zip(("IOUTB", "IOUT"), steering_rails):
-        feeds[net] = db.Point(rail.left + end_reach + (m3_pitch if net == "IOUTB" else 0), _centre(rail).y)
+    for net, rail in zip(("IOUT", "IOUTB"), steering_rails):
+        feeds[net] = db.Point(rail.left + end_reach, _centre(rail).y)
     for net, point in feeds.items():
         stack(drawing, point, steering_metal2)
         wire(drawing, "metal3", db.Point(trunk_x[net], point.y), point)

@@ -340,6 +340,7 @@ def _centre(box: db.Box) -> db.Point:
 
 
 LANES = ("SWB", "Q", "QB", "VDD", "VSS", "IOUTB")
+OUTPUT_PITCHES = 5      # Metal2 pitches from the IOUTB rail down to the IOUT rail
 
 
 def steering(drawing: Drawing, left: int, d_height: int, cells: dict) -> dict:
@@ -422,9 +423,13 @@ def steering(drawing: Drawing, left: int, d_height: int, cells: dict) -> dict:
 
 
 def outputs(drawing: Drawing, columns: list[dict], left: int, right: int, above: int) -> tuple[int, int]:
-    """IOUT and IOUTB tracks on Metal2 across the slot below above, fed from every column."""
-    iout_y = above - _m2_pitch()
-    ioutb_y = iout_y - _m2_pitch()
+    """IOUTB and IOUT tracks on Metal2 across the slot below above, fed from every column.
+
+    IOUT runs lowest, OUTPUT_PITCHES below IOUTB with only the empty gap between rows under it, because
+    its capacitance sets the settling time and IOUTB moves against it in a step.
+    """
+    ioutb_y = above - _m2_pitch()
+    iout_y = ioutb_y - OUTPUT_PITCHES * _m2_pitch()
     half = _rule("M2.a") // 2
     drawing.draw("metal2", db.Box(left, iout_y - half, right, iout_y + half))
     drawing.draw("metal2", db.Box(left, ioutb_y - half, right, ioutb_y + half))
@@ -446,7 +451,8 @@ def steering_cells() -> dict:
 # CURRENT CELL
 def current_cell(unit_current: float) -> tuple[db.Layout, db.Cell]:
     drawing = Drawing("current_cell")
-    source = Placed(drawing, unit_source(8, unit_current), db.Point(0, 0))
+    made = unit_source(8, unit_current)
+    source = Placed(drawing, made, db.Point(0, 0))
     cells = steering_cells()
 
     # STEERING COLUMN
@@ -468,6 +474,16 @@ def current_cell(unit_current: float) -> tuple[db.Layout, db.Cell]:
     middle = (placed["buffer_bar"].box.top + placed["latch"].box.bottom) // 2
     stub(drawing, db.Point(_centre(spine).x, _snap_down(middle)), lanes, "VDD")
     stub(drawing, _centre(source.pins["VSS"]), lanes, "VSS")
+
+    # VDD OVER THE SOURCE GATE
+    # The matrix runs CLK and the decoder lines across and beside every source gate, so Metal1 on VDD
+    # covers the gate to keep their fringe off VBP.
+    poly = db.Region(made[1].begin_shapes_rec(made[0].layer(*kit.LAYERS["gatpoly"]))).merged()
+    gate = max((polygon.bbox() for polygon in poly.each()), key=lambda box: box.area()).transformed(source.trans)
+    cover = db.Region(db.Box(spine.left, gate.bottom + _rule("M1.e"), gate.right, gate.top - _rule("M1.e")))
+    cover -= db.Region(source.pins["VBP"].enlarged(_rule("M1.e"), _rule("M1.e")))
+    for polygon in cover.each():
+        drawing.top.shapes(drawing.layer("metal1")).insert(polygon)
 
     # OUTPUTS
     bottom = min(source.box.bottom, placed["pair"].box.bottom - _rule("M1.b") - _rule("M2.a"))

@@ -4,8 +4,8 @@ from checkercell import sizing
 from checkercell.kits import sky130 as kit
 from checkercell.layout.sky130 import source_rows, unit_source
 from checkercell.layout.sky130_devices import (
-    Sketch, boundary, contact_length, end_contact, grow, li_over, nitride_cut, nm, on_grid, poly_contact, port,
-    rule, tap, tap_width, via2_at, via_at, via_pad,
+    Sketch, area_rule, boundary, contact_length, end_contact, grow, li_over, nitride_cut, nm, on_grid, poly_contact,
+    port, rule, tap, tap_width, via2_at, via_at, via_pad, with_area,
 )
 from checkercell.layout.sky130_steering import current_cell, lsb_cell
 from checkercell.sequence import Slot, placement
@@ -43,6 +43,30 @@ def stack_at(sketch: Sketch, centre: db.Point) -> db.Box:
     met1 = via_at(sketch, centre)[0]
     via2_at(sketch, centre)
     return met1
+
+
+def via3_at(sketch: Sketch, centre: db.Point) -> tuple[db.Box, db.Box]:
+    """One via 3 centred on centre, its metal 3 pad long along y and of the least area; returns the metal 3 and
+    metal 4 pads."""
+    size = rule("via3.size")
+    left, bottom = on_grid(centre.x - size // 2), on_grid(centre.y - size // 2)
+    cut = sketch.rect("via3", left, bottom, left + size, bottom + size)
+    lower = grow(cut, rule("met3.via3_enclosure"), rule("met3.via3_enclosure_end"))
+    upper = grow(cut, rule("met4.via3_enclosure"), rule("met4.via3_enclosure"))
+    return sketch.box("met3", with_area(lower, "y", area_rule("met3.area"))), sketch.box("met4", upper)
+
+
+def lift_at(sketch: Sketch, centre: db.Point) -> db.Box:
+    """Via 2 and via 3 on top of each other on one square-cornered metal 3 pad, which it returns."""
+    upper = via2_at(sketch, centre)[1]
+    return sketch.box("met3", upper + via3_at(sketch, centre)[0])
+
+
+def _lift_pad() -> int:
+    """Height of the metal 3 pad of a via 3."""
+    size = rule("via3.size")
+    pad = db.Box(0, 0, size + 2 * rule("met3.via3_enclosure"), size + 2 * rule("met3.via3_enclosure_end"))
+    return with_area(pad, "y", area_rule("met3.area")).height()
 
 
 def horizontal(sketch: Sketch, layer: str, start: int, end: int, centre: int, width: int) -> db.Box:
@@ -344,11 +368,24 @@ def escape(sketch: Sketch, pin: db.Box, pad: db.Box) -> db.Point:
     raise ValueError(f"no via fits right of {pin}")
 
 
+def gate_cover(sketch: Sketch, wiring: db.Region) -> db.Region:
+    """Metal 1 on VDD over the source gates of a slot and the poly of their contacts, from its VDD rail to one
+    space past that poly, clear of the slot's other metal 1 and of the wiring drawn over it."""
+    pads = pins(sketch)
+    rail = pads["VDD"]
+    space, width = rule("met1.space"), rule("met1.width")
+    limit = region(sketch, "poly").interacting(db.Region(pads["VBP"])).bbox().right + space
+    others = (region(sketch, "met1") + wiring).merged().not_interacting(db.Region(rail))
+    cover = db.Region(db.Box(rail.left, rail.bottom, limit, rail.top)) - others.sized(space)
+    cover = cover.sized(-width).sized(width) & db.Region(db.Box(rail.left, rail.bottom, limit, rail.top))
+    return cover.interacting(db.Region(rail)).merged()
+
+
 # MATRIX
 def unary_matrix(config) -> list[Sketch]:
     """The placed slots, the binary steering beside them and the guard ring around the slots, with their
-    wiring. Every row carries its own metal 2 tracks, which cross the ring to metal 3 spines on the left.
-    The decoder lines come from a channel below the ring and rise in metal 3 beside their column. Every
+    wiring. Every row carries its own metal 2 tracks, which cross the ring to spines on the left.
+    The decoder lines come from a channel below the ring and rise in metal 4 beside their column. Every
     port is at the bottom edge."""
     slots = placement(config)
     unit_current = config.unit_current
@@ -383,10 +420,14 @@ def unary_matrix(config) -> list[Sketch]:
     extent = grid.box()
 
     # TRACK HEIGHTS IN A SLOT
+    # VSS and VBC sit in the band over IOUTB. CLK takes the bottom of the top band, and two VDD tracks fence in
+    # the binary drain tracks over it. VBP runs through the VBP pads, which leaves no VBP riser in the slot.
     iout, ioutb = full_tracks(cell)[:2]
     bands = free_bands(cell)
     band_a = next(band for band in bands if band[0] >= ioutb.top)
     band_b = bands[-1]
+    fence = 2 + len(config.binary_weights)
+    gate_line = pins(cell)["VBP"].center().y
 
     def in_band(band: tuple[int, int], index: int) -> int:
         centre = band[0] + half + index * pitch
@@ -394,15 +435,18 @@ def unary_matrix(config) -> list[Sketch]:
             raise ValueError(f"track {index} does not fit between {band[0]} and {band[1]}")
         return centre
 
+    if gate_line - half < in_band(band_b, fence) + half + rule("met2.space"):
+        raise ValueError("the VBP pads sit too low for the tracks under them")
+
     def linked(index: int) -> int:
         centre = grid.height - pitch - index * pitch
-        if centre - half < in_band(band_b, 2) + half + rule("met2.space"):
+        if centre - half < gate_line + half + rule("met2.space"):
             raise ValueError(f"link track {index} runs into the row tracks")
         return centre
 
     heights = {"IOUT": iout.center().y, "IOUTB": ioutb.center().y, "VSS": in_band(band_a, 0),
-               "VBC": in_band(band_a, 1), "VBP": in_band(band_b, 0), "VDD": in_band(band_b, 1),
-               "CLK": in_band(band_b, 2)}
+               "VBC": in_band(band_a, 1), "CLK": in_band(band_b, 0), "VDD": in_band(band_b, 1),
+               "fence": in_band(band_b, fence), "VBP": gate_line}
 
     # SLOTS
     cells = {"unary": cell, "dummy": dummy, **pieces}
@@ -429,14 +473,21 @@ def unary_matrix(config) -> list[Sketch]:
     outer = grow(inner, band, band)
 
     # SPINES
-    # IOUT and IOUTB lie next to the ring and the VSS spine, away from CLK.
-    spine_nets = ("IOUT", "IOUTB", "VSS", "VDD", "VBP", "VBC", "CLK")
-    spines = {net: outer.left - margin - line // 2 - index * line_pitch for index, net in enumerate(spine_nets)}
-    reach = {net: [] for net in spine_nets}
+    # CLK runs in metal 4 between two VDD lines of metal 4, over a VDD spine of metal 3 as wide as three spines.
+    # This keeps its field off the VBP and VBC spines and off their tracks, which pass under it. The VDD port
+    # lies between those of CLK and VBP.
+    spine_nets = ("IOUT", "IOUTB", "VSS", "", "CLK", "VDD", "VBP", "VBC")
+    spines = {net: outer.left - margin - line // 2 - index * line_pitch
+              for index, net in enumerate(spine_nets) if net}
+    reach = {net: [] for net in spines}
+    clock_pads = db.Region()
 
     def track(net: str, y: int, right: int) -> None:
         horizontal(top, "met2", spines[net] - via2_reach, right, y, pad)
-        via2_at(top, db.Point(spines[net], y))
+        if net == "CLK":
+            clock_pads.insert(lift_at(top, db.Point(spines[net], y)))
+        else:
+            via2_at(top, db.Point(spines[net], y))
         reach[net].append(y)
 
     # ROW TRACKS AND SLOT SUPPLIES
@@ -451,11 +502,13 @@ def unary_matrix(config) -> list[Sketch]:
             nets |= {"IOUT", "IOUTB", "VSS", "VBC", "VBP", "CLK"}
         if row_kinds & set(pieces):
             nets.add("VBP")
+        if "VBP" in nets:
+            nets.add("fence")
         if "end" in row_kinds:
             nets.add("VBC")
         for net in sorted(nets, key=lambda net: heights[net]):
             y = grid.y(row, heights[net])
-            track(net, y, extent.right)
+            track("VDD" if net == "fence" else net, y, extent.right)
             if row == steering_row:
                 steering_tracks[net] = y
         vss = local["dummy"]["VSS"]
@@ -466,6 +519,8 @@ def unary_matrix(config) -> list[Sketch]:
             kind, place = kinds[row, column], frame(row, column)
             pads = local[kind]
             place.via(pads["VDD"].center().x, heights["VDD"])
+            if "fence" in nets:
+                place.via(pads["VDD"].center().x, heights["fence"])
             if kind != "dummy":
                 place.riser(pads["VBP"], heights["VBP"])
             if kind in ("unary", "end"):
@@ -516,7 +571,7 @@ def unary_matrix(config) -> list[Sketch]:
     jumper_x = {net: outer.right + margin + line // 2 + index * line_pitch for index, net in enumerate(jumpers)}
     steering_pads = pins(steering)
     steering_iout, steering_ioutb, steering_clock = full_tracks(steering)[:3]
-    drains = [grid.y(chain[-1].row, in_band(band_a, 2 + index)) for index, chain in enumerate(chains)]
+    drains = [grid.y(chain[-1].row, in_band(band_b, 2 + index)) for index, chain in enumerate(chains)]
     exits = {"VSS": steering_iout.bottom - rule("met2.space") - half, "IOUT": steering_iout.center().y,
              "IOUTB": steering_ioutb.center().y, "CLK": steering_clock.center().y,
              "VDD": steering_clock.top + rule("met2.space") + half}
@@ -539,7 +594,7 @@ def unary_matrix(config) -> list[Sketch]:
     # NODE D OF THE BINARY SOURCES
     for index, chain in enumerate(chains):
         end = chain[-1]
-        start = frame(end.row, end.column).riser(local["end"]["D"], in_band(band_a, 2 + index))
+        start = frame(end.row, end.column).riser(local["end"]["D"], in_band(band_b, 2 + index))
         drop = steering_pads[f"D{end.weight}"].center() + origin
         horizontal(top, "met2", start.x - half, drop.x + via2_reach, start.y, pad)
         for point in (db.Point(drop.x, start.y), drop):
@@ -557,10 +612,12 @@ def unary_matrix(config) -> list[Sketch]:
         place = frame(slot.row, slot.column)
         place.box("met1", db.Box(din.left, din.bottom, exit_point.x, din.top))
         centre = place.via(exit_point.x, exit_point.y)
-        lane = unary_rows.index(slot.row)
+        # The lines of the upper rows take the lanes next to their own column, which keep them furthest from
+        # the VBP gates of the next one.
+        lane = len(unary_rows) - 1 - unary_rows.index(slot.row)
         x = slot.column * grid.pitch_x + grid.width + rule("met3.space") + lane * line_pitch + line // 2
         horizontal(top, "met2", centre.x - half, x + via2_reach, centre.y, pad)
-        via2_at(top, db.Point(x, centre.y))
+        lift_at(top, db.Point(x, centre.y))
         rises[slot.index] = db.Point(x, centre.y)
     channel_top = outer.bottom - margin - half
     edge = channel_top - (count - 1) * pitch - half - margin
@@ -571,14 +628,20 @@ def unary_matrix(config) -> list[Sketch]:
         stub = vertical(top, "met1", edge, level + half, pin_x, pad)
         via_at(top, db.Point(pin_x, level))
         horizontal(top, "met2", min(pin_x, rise.x) - via2_reach, max(pin_x, rise.x) + via2_reach, level, pad)
-        via2_at(top, db.Point(rise.x, level))
-        vertical(top, "met3", level, rise.y, rise.x, line)
+        lift_at(top, db.Point(rise.x, level))
+        vertical(top, "met4", level, rise.y, rise.x, line)
         port(top, f"T{index}", db.Box(stub.left, edge, stub.right, edge + pad))
 
-    def edge_pin(net: str, x: int) -> int:
-        """A port on metal 1 at the bottom edge under a metal 3 line at x; returns the height of its via 2."""
-        centre = db.Point(x, edge + line // 2)
-        stack_at(top, centre)
+    def edge_pin(net: str, x: int, lifted: bool = False) -> int:
+        """A port on metal 1 at the bottom edge under a metal 3 line at x, or a metal 4 line if lifted; returns
+        the height of its top via."""
+        if not lifted:
+            centre = db.Point(x, edge + line // 2)
+            stack_at(top, centre)
+        else:
+            centre = db.Point(x, edge + _lift_pad() // 2)
+            via_at(top, centre)
+            clock_pads.insert(lift_at(top, centre))
         port(top, net, top.rect("met1", x - half, edge, x + half, centre.y + half))
         return centre.y
 
@@ -599,9 +662,56 @@ def unary_matrix(config) -> list[Sketch]:
     via2_at(top, db.Point(spines["VSS"], tie.y))
     reach["VSS"].append(tie.y)
 
+    # DECODER LINE SHIELDS
+    # The decoder lines run in metal 4 over a VDD sheet of metal 3 in every row they pass. The sheet starts at
+    # the VBC track and stops five track pitches short of the next row, to keep clear of its IOUT track, or
+    # at the top of the slot over the link tracks. Above the VBC track it reaches over the edge of the slot on
+    # the left and the gates of the slot on the right. Round the VBC track it keeps to the channel, which
+    # holds its edge away from IOUTB. Each sheet is tied to the VDD track of its row.
+    keep_out = region(top, "met3").sized(rule("met3.wide_space"))
+    highest = {}
+    for slot in slots.unary():
+        highest[slot.column] = max(highest.get(slot.column, slot.row), slot.row)
+    gates = region(cell, "poly").interacting(db.Region(local["unary"]["VBP"])).bbox()
+    brim = rule("met3.space")
+    for column, last in highest.items():
+        left = column * grid.pitch_x + grid.width
+        right = (column + 1) * grid.pitch_x
+        for row in range(unary_rows[0], last + 1):
+            floor = grid.y(row, heights["VBC"] - half)
+            waist = grid.y(row, heights["VBC"] + half + pitch)
+            ceiling = grid.y(row, grid.height if row == lower_row else grid.height - 5 * pitch)
+            sheet = db.Region(db.Box(left - line_pitch, waist, right + gates.right, ceiling))
+            sheet.insert(db.Box(left - brim, floor, right + brim, waist))
+            sheet = (sheet.merged() - keep_out).sized(-rule("met3.width") // 2).sized(rule("met3.width") // 2)
+            tie = db.Point(left + channel // 2, grid.y(row, heights["VDD"]))
+            via2_at(top, tie)
+            top.region("met3", sheet.interacting(db.Region(grow(db.Box(tie, tie), half, half))))
+
     # SPINES DOWN TO THEIR PORTS
     for net, x in spines.items():
-        vertical(top, "met3", edge_pin(net, x), max(reach[net]) + line // 2, x, line)
+        if net != "CLK":
+            vertical(top, "met3", edge_pin(net, x), max(reach[net]) + line // 2, x, line)
+    foot = edge_pin("CLK", spines["CLK"], lifted=True)
+    vertical(top, "met4", foot, max(reach["CLK"]), spines["CLK"], line)
+    shield = db.Box(spines["VDD"] - line // 2, edge, spines["CLK"] + line_pitch + line // 2,
+                    max(reach["VDD"]) + line // 2)
+    top.region("met3", db.Region(shield) - clock_pads.sized(rule("met3.space")))
+    for x in (spines["CLK"] - line_pitch, spines["CLK"] + line_pitch):
+        vertical(top, "met4", shield.bottom, shield.top, x, line)
+        for y in reach["VDD"]:
+            via3_at(top, db.Point(x, y))
+
+    # GATE COVERS
+    # VDD metal 1 over every source gate and the poly of its contacts takes the fringe field of the tracks and
+    # lines that pass over or beside the slot, which would otherwise couple them to VBP.
+    wiring = region(top, "met1")
+    for slot in slots.slots:
+        kind = kinds[slot.row, slot.column]
+        if kind != "dummy":
+            trans = grid.trans(slot.row, slot.column)
+            drawn = (wiring & db.Region(footprint.transformed(trans))).transformed(trans.inverted())
+            top.region("met1", gate_cover(cells[kind], drawn).transformed(trans))
     boundary(top)
     return [dummy, ring, top]
 

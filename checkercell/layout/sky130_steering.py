@@ -24,8 +24,12 @@ def _clearance(length: int) -> int:
     gate contacts."""
     li = _half_pad() + rule("li.space") + rule("licon.size") // 2
     met1 = _half_pad() + rule("met1.space") + rule("mcon.size") // 2 + rule("met1.mcon_enclosure")
-    diffusion = length // 2 + rule("licon.gate_space") + rule("licon.size") // 2
-    return on_grid(max(li, met1, diffusion) + rule("grid") - 1)
+    return on_grid(max(li, met1, _beside(length)) + rule("grid") - 1)
+
+
+def _beside(length: int) -> int:
+    """From a gate's centre to the centre of a contact column whose li stays on its own diffusion."""
+    return on_grid(length // 2 + rule("licon.gate_space") + rule("licon.size") // 2 + rule("grid") - 1)
 
 
 def _shared(length: int) -> int:
@@ -113,6 +117,66 @@ def _npc(sketch: Sketch, pads: list[db.Box]) -> None:
 
 # SWITCH BUFFER
 def switch_buffer() -> Sketch:
+    """The gated buffer where the kit gives BUFFER_GATE, else a plain inverter."""
+    return _plain_buffer() if getattr(kit, "BUFFER_GATE", None) is None else _gated_buffer()
+
+
+def _gated_buffer() -> Sketch:
+    """An inverter whose pull-up runs through a second PMOS, gated by B, at the VDD end of the PMOS strip.
+    A is contacted on the upper row of gate contacts and B on the lower one. The drains meet in a li column
+    that carries Y."""
+    sketch = Sketch("switch_buffer")
+    gate, pull_up, pull_down = kit.BUFFER_GATE, kit.BUFFER_PULL_UP, kit.BUFFER_PULL_DOWN
+    blength, plength, nlength = nm(gate.length), nm(pull_up.length), nm(pull_down.length)
+    rows = _Rows(nm(pull_up.width), nm(pull_down.width), 2)
+    lower, upper = rows.levels
+    endcap = rule("poly.endcap")
+
+    # COLUMNS
+    # The li of the VDD and VSS contacts runs away from the gate contacts, so those columns close up on
+    # their gates.
+    length = max(blength, plength)
+    vdd_column = rule("nwell.ntap_enclosure") + _end()
+    b_centre = vdd_column + _beside(blength)
+    a_centre = b_centre + length + _shared(length)
+    y_column = a_centre + _clearance(plength)
+    ncontacts = [a_centre - _beside(nlength), a_centre + _clearance(nlength)]
+    pstrip = sketch.rect("diff", vdd_column - _end(), rows.pdiff[0], y_column + _end(), rows.pdiff[1])
+    nstrip = sketch.rect("diff", ncontacts[0] - _end(), rows.ndiff[0], ncontacts[1] + _end(), rows.ndiff[1])
+    left, right = min(pstrip.left, nstrip.left), max(pstrip.right, nstrip.right)
+
+    # GATES
+    _gate(sketch, b_centre, blength, lower, rows.pdiff[1] + endcap)
+    _gate(sketch, a_centre, plength, upper, rows.pdiff[1] + endcap)
+    _gate(sketch, a_centre, nlength, rows.ndiff[0] - endcap, upper)
+    a = gate_contact(sketch, db.Point(a_centre, upper))
+    b = gate_contact(sketch, db.Point(b_centre, lower))
+    _npc(sketch, [a, b])
+
+    # Y
+    ptop = strip_contact(sketch, pstrip, y_column)
+    nbottom = strip_contact(sketch, nstrip, ncontacts[1])
+    _li_column(sketch, y_column, lower, ptop.top)
+    _li_column(sketch, ncontacts[1], nbottom.bottom, lower)
+    step = wire(sketch, "li1", db.Point(y_column, lower), db.Point(ncontacts[1], lower), rule("licon.size"))
+
+    # SUPPLIES
+    ntap_li, vdd, ptap_li, vss = rows.frame(sketch, left, right)
+    source = strip_contact(sketch, pstrip, vdd_column)
+    _li_column(sketch, vdd_column, source.bottom, ntap_li.top)
+    source = strip_contact(sketch, nstrip, ncontacts[0])
+    _li_column(sketch, ncontacts[0], ptap_li.bottom, source.top)
+
+    # PORTS
+    pads = {"VDD": vdd, "VSS": vss, "A": mcon_at(sketch, a.center(), "y"), "B": mcon_at(sketch, b.center(), "y"),
+            "Y": mcon_at(sketch, step.center(), "x")}
+    for name in ("VDD", "VSS", "A", "B", "Y"):
+        port(sketch, name, pads[name])
+    boundary(sketch)
+    return sketch
+
+
+def _plain_buffer() -> Sketch:
     """An inverter of one PMOS over one NMOS with centred gates, A contacted under the PMOS. Each drain has
     its own contact, joined by li that steps across between the two rows of gate contacts."""
     sketch = Sketch("switch_buffer")
@@ -309,14 +373,28 @@ def _steering(top: Sketch, left: int, bottom: int, pair: Sketch, buffer: Sketch,
         tracks[name] = track
 
     # SW AND SWB
+    # Gated buffers: SW meets the upper buffer's Y along the top of its pad only, to keep clear of the via on
+    # that buffer's A, and SWB rises right of the lower buffer's B to that buffer's Y and on to the upper
+    # buffer's B.
     sw, swb = placed_pair["SW"], placed_pair["SWB"]
+    gated = "B" in buffer_a.pins
     target = buffer_a["Y"]
     sw_wire = top.rect("met1", sw.left, sw.bottom, sw.right, target.top)
-    top.rect("met1", sw.left, target.bottom, target.right, target.top)
-    target = buffer_b["Y"]
     swb_wire = top.rect("met1", swb.left, swb.bottom, swb.right, ioutb_track + bar // 2)
-    top.rect("met1", swb.left, ioutb_track - bar // 2, target.right, ioutb_track + bar // 2)
-    top.rect("met1", target.left, ioutb_track - bar // 2, target.right, target.top)
+    if gated:
+        top.rect("met1", sw.left, target.top - bar, target.right, target.top)
+        target = buffer_b["B"]
+        top.rect("met1", sw.left, target.bottom, target.right, target.top)
+        column = buffer_b["B"].right + rule("met1.space")
+        top.rect("met1", swb.left, ioutb_track - bar // 2, column + bar, ioutb_track + bar // 2)
+        top.rect("met1", column, ioutb_track - bar // 2, column + bar, buffer_a["B"].top)
+        for target in (buffer_b["Y"], buffer_a["B"]):
+            top.rect("met1", target.left, target.bottom, column + bar, target.top)
+    else:
+        top.rect("met1", sw.left, target.bottom, target.right, target.top)
+        target = buffer_b["Y"]
+        top.rect("met1", swb.left, ioutb_track - bar // 2, target.right, ioutb_track + bar // 2)
+        top.rect("met1", target.left, ioutb_track - bar // 2, target.right, target.top)
     top.shapes("met1_label").insert(db.Text("SW" + suffix, db.Trans(sw_wire.center())))
     top.shapes("met1_label").insert(db.Text("SWB" + suffix, db.Trans(swb_wire.center())))
 
@@ -332,11 +410,13 @@ def _steering(top: Sketch, left: int, bottom: int, pair: Sketch, buffer: Sketch,
     # SUPPLIES
     vdd = top.rect("met1", placed_pair["VDD"].left, placed_pair["VDD"].bottom, placed_pair["VDD"].right,
                    placed_latch["VDD"].top)
-    vss_left = max(buffer_a["VSS"].left, placed_latch["VSS"].left)
-    vss_right = min(buffer_a["VSS"].right, placed_latch["VSS"].right)
-    vss = top.rect("met1", vss_left, bottom, vss_right, placed_latch["VSS"].top)
-    band = placed_pair["VSS"]
-    top.rect("met1", band.left, band.bottom, vss_right, band.top)
+    # VSS runs up the rightmost VSS rail of the stack and the narrower cells reach across to it. A line
+    # further left leaves no room for the via that the matrix places right of DIN.
+    line = max((placed["VSS"] for placed in stack), key=lambda pin: pin.right)
+    vss = top.rect("met1", line.left, bottom, line.right, placed_latch["VSS"].top)
+    for placed in stack:
+        pin = placed["VSS"]
+        top.rect("met1", pin.left, pin.bottom, line.right, pin.top)
 
     # WELL
     # The turned cells keep their wells on the left. The gaps between them are filled as far as the
@@ -372,13 +452,16 @@ def current_cell(unit_current: float) -> Sketch:
         top.rect("met2", placed_source.box.left, track.bottom, right, track.top)
 
     # D
+    # The metal 2 runs low, just clear of the IOUT track, rather than over the VBC pad and along the cascode
+    # gate, which keeps the switching node D off the VBC line.
     drain = placed_source["D"]
-    turn = ends["D"].center().y
-    start = db.Point(drain.center().x, turn)
+    run = ends["IOUT track"].top + rule("met2.space") + _via_pad() // 2
+    start, turn = db.Point(drain.center().x, run), db.Point(ends["D"].center().x, run)
     via_at(top, start)
     via_at(top, ends["D"].center())
-    wire(top, "met2", start, ends["D"].center(), rule("met2.width"))
-    top.rect("met1", drain.left, drain.bottom, drain.right, turn)
+    wire(top, "met2", start, turn, rule("met2.width"))
+    wire(top, "met2", turn, ends["D"].center(), rule("met2.width"))
+    top.rect("met1", drain.left, drain.bottom, drain.right, run)
 
     # SUPPLIES
     vss = placed_source["VSS"]

@@ -94,17 +94,29 @@ def _stack(module: h.Module, device, prefix: str, top, bottom, gate, bulk, count
 
 @h.generator
 def switch_buffer(params: CellParams) -> h.Module:
-    """Inverter with a strong pull-down and a pull-up made weak by its length: the switch gate falls
-    fast and rises slowly, so the new switch is on before the old one is off."""
+    """Inverter whose switch gate falls fast and rises late, so the new switch is on before the old one
+    is off. Where the kit gives BUFFER_GATE, the pull-up runs through a PMOS whose gate B is the other
+    switch gate, and Y can only rise once the other switch is on; elsewhere the pull-up is weak by its
+    length."""
     kit = kits.load(params.kit)
     module = h.Module(name="switch_buffer")
     _supplies(module)
     module.A = h.Input()
-    module.Y = h.Output()
     up, down = kit.BUFFER_PULL_UP, kit.BUFFER_PULL_DOWN
-    module.mup = pmos(kit, up.width, up.length)(d=module.Y, g=module.A, s=module.VDD, b=module.VDD)
+    source = module.VDD
+    gate = getattr(kit, "BUFFER_GATE", None)
+    if gate is not None:
+        module.B = h.Input()
+        source = module.add(h.Signal(name="u"))
+        module.mgate = pmos(kit, gate.width, gate.length)(d=source, g=module.B, s=module.VDD, b=module.VDD)
+    module.Y = h.Output()
+    module.mup = pmos(kit, up.width, up.length)(d=module.Y, g=module.A, s=source, b=module.VDD)
     module.mdown = nmos(kit, down.width, down.length)(d=module.Y, g=module.A, s=module.VSS, b=module.VSS)
     return module
+
+
+def gated_buffer(kit_name: str) -> bool:
+    return getattr(kits.load(kit_name), "BUFFER_GATE", None) is not None
 
 
 @h.generator
@@ -157,8 +169,12 @@ def _steering(module: h.Module, params: CellParams, suffix: str, data, node_d) -
     swb = module.add(h.Signal(name=f"SWB{suffix}"))
     supplies = dict(VDD=module.VDD, VSS=module.VSS)
     module.add(latch(CLK=module.CLK, DIN=data, Q=q, QB=qb, **supplies), name=f"latch{suffix}")
-    module.add(buffer(A=q, Y=sw, **supplies), name=f"buf{suffix}")
-    module.add(buffer(A=qb, Y=swb, **supplies), name=f"bufb{suffix}")
+    if gated_buffer(params.kit):
+        module.add(buffer(A=q, B=swb, Y=sw, **supplies), name=f"buf{suffix}")
+        module.add(buffer(A=qb, B=sw, Y=swb, **supplies), name=f"bufb{suffix}")
+    else:
+        module.add(buffer(A=q, Y=sw, **supplies), name=f"buf{suffix}")
+        module.add(buffer(A=qb, Y=swb, **supplies), name=f"bufb{suffix}")
     module.add(pair(D=node_d, SW=sw, SWB=swb, IOUT=module.IOUT, IOUTB=module.IOUTB, **supplies),
                name=f"pair{suffix}")
 

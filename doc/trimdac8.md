@@ -66,7 +66,7 @@ Every figure that was measured is within its limit. The least margin over the sa
 
 - SKY130 `slow_hot` did not finish. After 100 minutes it had fallen back 66 times, and gmin stepping and source stepping both failed at most of those points, so ngspice reached each of them by its transient operating point. We stopped it.
 - Five samples stopped with no figures: SKY130 sample 12 and SG13G2 samples 5, 7, 8 and 12. At one step each, gmin stepping, source stepping and the transient operating point all failed ("Transient op failed, timestep too small"). These are failures of the simulation, not of the block, but a sign-off run would count each as a failed row, so they belong to the same problem as the run time below.
-- SG13G2 samples 13 to 40 were not run, for time.
+- SG13G2 samples 13 to 40 were not run. A run of all 40 samples was started on 22 December and stopped after four samples, when the layout changes of the dynamic rows began, since its figures would have belonged to a superseded layout.
 
 ## Why the static rows are not in sign-off yet
 
@@ -96,6 +96,8 @@ The first two are mended in the bench. The other two are in the cells, and the c
 | both, and the switch bodies on D | 1,128 | 1 | 62 | 0.007 to 0.009 LSB lower on SKY130 |
 
 Over all 256 steps on SKY130 the last row fell back 10 times and ran in 45 s, against 34 times and 117 s for the present cells, but its separate well for every switch pair moves every current by up to 9e-11 A and costs area, and its NOR driver has floating nodes of its own. The other rows gave no gain over 256 steps. On SG13G2 no change to the cells helped: a lone `lsb_cell` with its stacked 1-LSB source fails at every step even with ideal switch gates, and a single 162.6 um device fails as well. What did converge on SG13G2 was splitting each switch event into two DC points, the new switch on first and the old one off second, which a bench cannot do inside the cells. The PSP models of the kit, compiled with OpenVAF, give ngspice no voltage limiting, which may be why, though we have not shown it. So no change found so far brings the cost inside CI on both kits.
+
+We then looked for the cause on SG13G2 with one unary cell alone: a 20 um source under its cascode, a diode-connected copy for VBP, 0.45 V on VBC and the switch gates driven by ideal sources, toggled 20 times in one DC sweep (ngspice runs of hand-written decks, 22 December 2026, not a sign-off). Every toggle fell back to gmin stepping, although node D comes back to the same voltage each time, and an ideal current source in place of the source device did the same. Without the cascode no point fell back (18 Newton iterations a point), and with the cascode kept and a SPICE diode from the node between source and cascode to VDD, three of four VBC values converged. We read this as follows. In the first Newton iteration of a toggle the switch that turns off still carries its old linearisation, so node D follows its gate up by 1.2 V, the cascode reverses, and the node between source and cascode, whose only other path is the output resistance of the source, is thrown far outside the rails. The PSP models have no limiting, so Newton does not come back from there. Two ways out failed on the specification. The source without its cascode loses 2.4 LSB of full scale over the 0.6 V output range at `tt` (44 LSB at `slow_hot`), against the 0.5 LSB of `fs_drift`. And the whole block with each cascode replaced by a short, a copy for diagnosis only, still fell back at 63 of 64 steps, so the logic fails Newton on SG13G2 as well. With the event-driven bench and the walk, the cell changes of the table above and this study, three attempts are recorded, and none brings a SG13G2 run near the 50 s that CI allows.
 
 Until then the linearity bench is not listed in the configurations. The linearity rows and the `half_width_source` fault stay pending, each linearity row with its measured worst value.
 
