@@ -186,7 +186,7 @@ def output_range(kit) -> float:
 
 # NETLISTS
 def cascode_bias(kit) -> h.Module:
-    """Diode-connected PMOS on its own 80 nA that sets VBC."""
+    """Diode-connected PMOS that sets VBC, on the copy current I_REF / BIAS_COPY_STACKS."""
     device = kit.CASCODE_BIAS
     module = h.Module(name="cascode_bias")
     module.VDD = h.Port(direction=h.PortDir.INOUT, usage=h.Usage.POWER)
@@ -272,6 +272,7 @@ def _common(kit, corner: dict, section: str) -> dict:
         "temp": corner["temp"],
         "vdd": corner["vdd"],
         "iref": REFERENCE_CURRENT,
+        "copy_stacks": kit.BIAS_COPY_STACKS,
         "options": kit.SPICE_OPTIONS,
         "library": kits.model_library(kit),
         "section": section,

@@ -39,12 +39,12 @@ First review
      - Node D of the on cells and the long IOUT tracks put about 360 fF on IOUT, which gives about 610 ns of settling against 500 ns.
      - medium
      - IOUT, node D included, has a budget of 200 fF, and IOUT and IOUTB run across the source devices.
-     - not built yet: the ``settling`` row and the extracted IOUT capacitance (issue 14)
+     - the ``settling`` row on both kits, met at every corner (worst 377 ns on SKY130, 373 ns on SG13G2), and the ``loading`` bench with the own stretch row ``iout_capacitance``: 157 fF on SKY130 and 116 fF on SG13G2 in a step, after the SG13G2 IOUT rail was moved away from IOUTB (``doc/trimdac8.md``, Dynamic rows)
    * - 6
      - The settling search could find a re-entry into the band after the next clock edge and report about 550 ns.
      - medium
      - The search window ends at the next falling CLK edge, and an output still outside the band there prints 1000 ns.
-     - not built yet: the settling measurement and its tests (issue 14)
+     - ``checkercell/measure/settling.py`` ends the search at the next falling CLK edge and prints 1000 ns when IOUT is still outside the band there; ``tests/test_settling.py`` holds both cases
    * - 7
      - The SG13G2 mismatch model varies W by 4 nm (one sigma) on every device, which alone gives 2.7% at W 0.15 um.
      - medium
@@ -79,7 +79,7 @@ A second reading of the plan and the specification gave three more cases, and ea
      - Power is judged at the three locked corners only, and the plan's power budget was taken at ff and -40 C. At ff, 125 C and 1.98 V a minimum-length SKY130 inverter leaks 7.8 nA against 3 pA at -40 C (the leakage study of ``make characterise``, ``doc/characterisation/inverter_leakage_sky130.json``). About 215 inverter equivalents of latch, buffer and decoder would then add about 1.7 uA, 3.3 uW, and the block would reach about 11.8 uW against 10 uW. On SG13G2 the same inverter leaks 2.5 nA at ff, 125 C and 1.32 V, about 0.7 uW in all, inside its budget.
      - high
      - The power bench also runs at ff, 125 C and the highest VDD on both kits, as a binding row of our own configuration. SKY130 digital devices are drawn at L 0.25 um (0.21 nA an inverter in the same run) unless that row passes with shorter ones.
-     - not built yet: the power bench and the own row ``power_fast_hot`` of both configurations (issue 14), the digital cells (issues 11 and 12); the row stands in pending until it passes
+     - the power bench and the own row ``power_fast_hot`` of both configurations, met on both kits: 6.30 uW on SG13G2 and 9.57 uW on SKY130, where it first read 11.32 uW and came down by the gated switch buffer, lighter shields on the decoder lines and 40 nA internal bias branches (``doc/trimdac8.md``, Dynamic rows)
    * - 2
      - The binary cells have their own buffer sizing, but the crossing row binds only ``current_cell``. A 1-LSB driver that breaks before it makes at ``slow_hot`` would only be printed, and no other binding row sees it, since settling steps between codes 64 and 192 move unary cells only.
      - medium
@@ -114,7 +114,7 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - The series links between the pieces of a binary source are slow, high-impedance nodes. The middle link of the SKY130 1-LSB stack has about 160 fF and 0.8 us, and 2.5 fF of CLK coupling moves the 1-LSB current by about 0.28 LSB at every edge, with 0.15 LSB left after 500 ns. No bench saw it, since settling steps between codes 64 and 192 with D[2:0] at 0 and linearity is a DC sweep.
      - medium
      - The links run in tracks of their own between VDD shields and cross CLK and the decoder lines at right angles, and the pieces of one source take neighbouring slots where the placement allows. A settling step between codes 63 and 191 is held to the same 500 ns.
-     - the own row ``settling_binary`` of both configurations, pending until its bench passes (issue 14); the links run on tracks of their own between VDD shields in the channel between the middle rows on both kits (``doc/unary_matrix.md``)
+     - the own row ``settling_binary`` of both configurations, met at every corner (worst 377 ns on SKY130, 385 ns on SG13G2); the links run on tracks of their own between VDD shields, and every switching line's coupling to a link node is at most 0.11 fF on SKY130 and 0.04 fF on SG13G2 (``doc/unary_matrix.md``, ``doc/trimdac8.md``)
    * - 3
      - The area estimate came from a 200 um2 slot that is not drawn. The working slot of 12 um by 30 um gives 28,800 um2 for the 80 slots and about 35,000 um2 for the block, against 21,000 um2 in the plan.
      - low

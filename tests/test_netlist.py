@@ -233,9 +233,9 @@ PORTS = {
 # Devices after flattening, written out: source stack and cascode, pair, latch of 12, two buffers of
 # three devices on SKY130 and two on SG13G2.
 DEVICES = {
-    "sky130": {"switch_buffer": 3, "local_latch": 12, "current_cell": 23, "lsb_cell": 60, "bias_mirror": 17,
+    "sky130": {"switch_buffer": 3, "local_latch": 12, "current_cell": 23, "lsb_cell": 60, "bias_mirror": 21,
                "thermometer_decoder": 190, "dummy_source": 3, "guard_ring": 0, "unary_matrix": 909,
-               "trimdac8": 1128},
+               "trimdac8": 1132},
     "sg13g2": {"switch_buffer": 2, "local_latch": 12, "current_cell": 20, "lsb_cell": 54, "bias_mirror": 8,
                "thermometer_decoder": 190, "dummy_source": 2, "guard_ring": 0, "unary_matrix": 761,
                "trimdac8": 971},
@@ -352,7 +352,8 @@ def test_bias_mirror_reference_and_cascode_branch(built):
     assert instances["xref"] == (["VDD", "VSS", "IREF", "VBC", "IREF"], "unit_source")
     # the copy has no cascode, so it conducts whatever VBC does
     copy = [nodes for name, (nodes, _) in instances.items() if name.startswith("xmcopy")]
-    assert len(copy) == module.UNARY_SOURCE.count and copy[-1][0] == "VBN" and all(n[1] == "IREF" for n in copy)
+    copies = module.UNARY_SOURCE.count * module.BIAS_COPY_STACKS
+    assert len(copy) == copies and copy[-1][0] == "VBN" and all(n[1] == "IREF" for n in copy)
     assert instances["xmndiode"][0] == ["VBN", "VBN", "VSS", "VSS"]
     assert instances["xmnsink"][0] == ["VBC", "VBN", "VSS", "VSS"]
     diode = [nodes for name, (nodes, _) in instances.items() if name.startswith("xmvbc")]

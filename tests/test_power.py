@@ -5,6 +5,7 @@ import pytest
 
 from checkercell.measure import power
 from checkercell.measure.tables import MeasureError, read_table
+from waveforms import pwl
 
 CASES = Path(__file__).parent / "cases" / "power"
 VDD = 1.8
@@ -12,16 +13,6 @@ PERIOD = 1e-6
 EDGE = 1e-9
 STEP = 0.5e-9
 START, STOP = PERIOD + EDGE / 2, 5 * PERIOD + EDGE / 2     # first and fifth rising CLK edge
-
-
-def pwl(points: list[tuple[float, float]], moment: float) -> float:
-    """Linear interpolation between (time, value) points, held flat past both ends."""
-    if moment <= points[0][0]:
-        return points[0][1]
-    for (left, low), (right, high) in zip(points, points[1:]):
-        if moment <= right:
-            return low + (high - low) * (moment - left) / (right - left)
-    return points[-1][1]
 
 
 def clock(moment: float) -> float:

@@ -5,6 +5,7 @@ import pytest
 
 from checkercell.measure import settling
 from checkercell.measure.tables import MeasureError, read_table
+from waveforms import pwl
 
 CASES = Path(__file__).parent / "cases" / "settling"
 VDD = 1.8
@@ -15,16 +16,9 @@ BENCH_CODES = [64, 192, 64, 63, 191, 63]
 LN256 = math.log(256)        # a 128 LSB step settles to 0.5 LSB after tau * ln(256)
 
 
-def pwl(points: list[tuple[float, float]]):
+def curve(points: list[tuple[float, float]]):
     """A function of time through (time, value) points, held flat past both ends."""
-    def value(moment: float) -> float:
-        if moment <= points[0][0]:
-            return points[0][1]
-        for (left, low), (right, high) in zip(points, points[1:]):
-            if moment <= right:
-                return low + (high - low) * (moment - left) / (right - left)
-        return points[-1][1]
-    return value
+    return lambda moment: pwl(points, moment)
 
 
 def exponential(tau: float):
@@ -37,7 +31,7 @@ def run(codes: list[int], shapes: list, period: float = 1e-6) -> tuple[dict, dic
     targets = [code * VOLTS_PER_CODE for code in codes]
     starts = [step * period + EDGE / 2 for step in range(1, len(codes))]
     times = [index * SPACING for index in range(round((len(codes) - 0.5) * period / SPACING) + 5)]
-    high = pwl([(0.0, 0.0), (EDGE, VDD), (period / 2, VDD), (period / 2 + EDGE, 0.0), (period, 0.0)])
+    high = curve([(0.0, 0.0), (EDGE, VDD), (period / 2, VDD), (period / 2 + EDGE, 0.0), (period, 0.0)])
     clock, output = [], []
     for moment in times:
         clock.append(VDD if moment < period / 2 else high(moment % period))
@@ -104,7 +98,7 @@ def test_binary_pair_is_measured_apart():
 # BAND AND WINDOW
 def test_entering_the_band_for_good_at_499_ns(tmp_path, capsys):
     # inside from 100 ns, out again at 300 ns, and back through the band edge at 1/256 of the step at 499 ns
-    late = pwl([(0.0, 1.0), (100e-9, 0.0), (300e-9, 0.0), (400e-9, 3 / 256), (499e-9, 1 / 256), (550e-9, 0.0)])
+    late = curve([(0.0, 1.0), (100e-9, 0.0), (300e-9, 0.0), (400e-9, 3 / 256), (499e-9, 1 / 256), (550e-9, 0.0)])
     shapes = by_direction(BENCH_CODES, 20e-9, 20e-9)
     shapes[0] = late
     printed = command(tmp_path, *run(BENCH_CODES, shapes), capsys)
@@ -115,7 +109,7 @@ def test_entering_the_band_for_good_at_499_ns(tmp_path, capsys):
 @pytest.mark.parametrize("period, leave", [(1e-6, 450e-9), (2e-6, 700e-9)])
 def test_leaving_the_band_before_the_falling_edge(tmp_path, capsys, period, leave):
     # inside from 100 ns, then 3/256 of the step off from leave until past the falling edge: unsettled
-    wander = pwl([(0.0, 1.0), (100e-9, 0.0), (leave - 50e-9, 0.0), (leave, 3 / 256)])
+    wander = curve([(0.0, 1.0), (100e-9, 0.0), (leave - 50e-9, 0.0), (leave, 3 / 256)])
     shapes = by_direction(BENCH_CODES, 20e-9, 20e-9)
     shapes[1] = wander
     printed = command(tmp_path, *run(BENCH_CODES, shapes, period), capsys)
@@ -125,7 +119,7 @@ def test_leaving_the_band_before_the_falling_edge(tmp_path, capsys, period, leav
 
 def test_excursion_after_the_falling_edge_is_ignored():
     # a straight fall over 100 ns meets the band at 255/256 of it, 99.61 ns; the bump at 520 ns is too late
-    ramp = pwl([(0.0, 1.0), (100e-9, 0.0), (520e-9, 0.0), (560e-9, 3 / 256), (600e-9, 0.0)])
+    ramp = curve([(0.0, 1.0), (100e-9, 0.0), (520e-9, 0.0), (560e-9, 3 / 256), (600e-9, 0.0)])
     shapes = by_direction(BENCH_CODES, 20e-9, 20e-9)
     shapes[0] = ramp
     values = settling.figures(*run(BENCH_CODES, shapes))

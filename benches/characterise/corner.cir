@@ -16,7 +16,7 @@ Cascoded unit sources of {{ kit }} at corner {{ corner }}
 vdd vdd 0 {vsupply}
 iref vbp 0 {iref}
 xreference vdd 0 vbp vbc vbp unit_source
-ibias vbc 0 {iref}
+ibias vbc 0 {iref / {{ copy_stacks }}}
 xbias vdd 0 vbc cascode_bias
 
 * SOURCES UNDER TEST

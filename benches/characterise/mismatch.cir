@@ -18,7 +18,7 @@ Mismatch of {{ copies | length }} copies of {{ cell }} on {{ kit }}, seed {{ see
 vdd vdd 0 {vsupply}
 iref vbp 0 {iref}
 xreference vdd 0 vbp vbc vbp unit_source
-ibias vbc 0 {iref}
+ibias vbc 0 {iref / {{ copy_stacks }}}
 xbias vdd 0 vbc cascode_bias
 
 * COPIES, PAIRED IN ORDER

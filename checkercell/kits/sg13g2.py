@@ -32,6 +32,7 @@ BUFFER_PULL_DOWN = Device(width=0.3, length=0.13)
 BUFFER_PULL_UP = Device(width=0.15, length=2.0)    # weak by its length, sets the slow rise
 
 # BIAS MIRROR
+BIAS_COPY_STACKS = 1        # unary source stacks in series in the copy branch, which runs on I_REF
 CASCODE_BIAS = Device(width=0.5, length=30.0, count=1)   # diode on 80 nA for VBC
 BIAS_SINK = Device(width=0.3, length=4.0)           # NMOS mirror that feeds the VBC diode
 DECOUPLING = Device(width=3.0, length=3.0)          # PMOS capacitor on VBP and on VBC

@@ -33,7 +33,8 @@ BUFFER_PULL_UP = Device(width=0.42, length=0.25)   # in series with BUFFER_GATE,
 BUFFER_GATE = Device(width=0.42, length=0.25)      # gate of the pull-up on the other switch gate
 
 # BIAS MIRROR
-CASCODE_BIAS = Device(width=0.5, length=16.0, count=2)   # diode on 80 nA for VBC
+BIAS_COPY_STACKS = 2        # unary source stacks in series in the copy branch, which runs on I_REF / 2
+CASCODE_BIAS = Device(width=0.5, length=16.0, count=4)   # diode on the copy current for VBC
 BIAS_SINK = Device(width=0.42, length=4.0)          # NMOS mirror that feeds the VBC diode
 DECOUPLING = Device(width=4.0, length=4.0)          # PMOS capacitor on VBP and on VBC
 DUMMIES_SHORTED = False     # series segments leave inner nodes no contact reaches

@@ -154,7 +154,8 @@ def bias_mirror(unit_current: float) -> Sketch:
     sink_right = sink_left + nm(kit.BIAS_SINK.width)
 
     # ROWS
-    # The two stacks split their gates at the reference's own gap, so IREF runs straight across.
+    # The two stacks split their gates at the reference's own gap, so IREF runs straight across. Segments
+    # past the reference's own count go on upwards.
     ptap_bottom = enclosure
     ptap_top = ptap_bottom + tap_width()
     nmos_bottom = ptap_top + rule("difftap.space")
@@ -164,16 +165,29 @@ def bias_mirror(unit_current: float) -> Sketch:
     cap_bottom = nmos_top + rule("nwell.ndiff_space") + rule("nwell.pdiff_enclosure")
 
     def stack_bands(device: sizing.Device) -> list[tuple[int, int]]:
-        below, above = device.count // 2, device.count - device.count // 2
+        below = unary.count // 2
         length, step = nm(device.length), nm(device.length) + rule("poly.space")
         start = middle - split - below * step + rule("poly.space")
-        return [(start + index * step, start + index * step + length) for index in range(below + above)]
+        return [(start + index * step, start + index * step + length) for index in range(device.count)]
 
     # COPY STACK
-    copy_bands = stack_bands(unary)
+    copies = sizing.Device(unary.width, unary.length, unary.count * kit.BIAS_COPY_STACKS)
+    copy_bands = stack_bands(copies)
     copy, copy_source, copy_drain, copy_cuts = series_column(sketch, copy_left, nm(unary.width), copy_bands)
-    copy_gate = via_pad(sketch, li_over(sketch, copy_cuts, "y"), "y")
+    li_over(sketch, copy_cuts, "y")
+    copy_gate = pad_at(sketch, db.Point(copy_cuts.center().x, middle), "y")
     copy_top, vbn_left = via_pad(sketch, copy_source, "x"), via_pad(sketch, copy_drain, "x")
+
+    # WELL TAP OVER THE REFERENCE
+    # Stacks that run on above the reference are tapped beside the copy stack, which keeps their upper
+    # segments within the latch-up distance of an n-tap.
+    reference_top = source.cell.bbox().top
+    upper_tap = None
+    if copy.top > reference_top:
+        upper_tap = db.Box(copy_left - rule("difftap.space") - tap_width(), reference_top + enclosure,
+                           copy_left - rule("difftap.space"), copy.top)
+        upper_li = tap(sketch, upper_tap)[0]
+        sketch.rect("li1", upper_li.left, copy_source.bottom, copy_source.right, copy_source.top)
 
     # VBC DIODE STACK, GATES AND DRAIN JOINED IN LI
     vbc_bands = stack_bands(kit.CASCODE_BIAS)
@@ -226,6 +240,11 @@ def bias_mirror(unit_current: float) -> Sketch:
     well_left = last + extent(sketch, reference, "nwell").right
     nwell = db.Region(db.Box(well_left, stacks.bottom, stacks.right, stacks.top))
     nwell.insert(db.Box(stacks.right - well, capacitor_well.bottom, capacitor_well.right, capacitor_well.top))
+    if upper_tap is not None:
+        nwell.insert(grow(upper_tap, rule("nwell.ntap_enclosure"), rule("nwell.ntap_enclosure")))
+        split_x = on_grid((upper_tap.right + copy_left) // 2)
+        sketch.rect("nsdm", upper_tap.left - enclosure, upper_tap.bottom - enclosure, split_x,
+                    upper_tap.top + enclosure)
     sketch.region("nwell", nwell)
     nsdm = sketch.box("nsdm", grow(strips[0] + strips[1], enclosure, enclosure))
     implant_left = last + extent(sketch, reference, "psdm").right

@@ -663,30 +663,46 @@ def unary_matrix(config) -> list[Sketch]:
     reach["VSS"].append(tie.y)
 
     # DECODER LINE SHIELDS
-    # The decoder lines run in metal 4 over a VDD sheet of metal 3 in every row they pass. The sheet starts at
-    # the VBC track and stops five track pitches short of the next row, to keep clear of its IOUT track, or
-    # at the top of the slot over the link tracks. Above the VBC track it reaches over the edge of the slot on
-    # the left and the gates of the slot on the right. Round the VBC track it keeps to the channel, which
-    # holds its edge away from IOUTB. Each sheet is tied to the VDD track of its row.
-    keep_out = region(top, "met3").sized(rule("met3.wide_space"))
+    # In every row the decoder lines pass, the channel under them holds a VDD plate of metal 1 from the VBC
+    # track up, VDD guards of metal 2 beside the VBC and VBP tracks and metal 3 over those tracks only. The VBP
+    # patch also covers the gate contacts of the slot on the right, and in the lower middle row it goes on over
+    # the link tracks. Metal 3 along the whole channel put about 150 fF more on the lines, which every rising
+    # line charges from VDD.
+    plate_keep_out = region(top, "met1").sized(rule("met1.space"))
+    patch_keep_out = region(top, "met3").sized(rule("met3.wide_space"))
     highest = {}
     for slot in slots.unary():
         highest[slot.column] = max(highest.get(slot.column, slot.row), slot.row)
-    gates = region(cell, "poly").interacting(db.Region(local["unary"]["VBP"])).bbox()
     brim = rule("met3.space")
+    gates = region(cell, "poly").interacting(db.Region(local["unary"]["VBP"])).bbox()
+    guards = (heights["VBC"] + pitch, heights["VBP"] - pitch, heights["VBP"] + pitch)
     for column, last in highest.items():
         left = column * grid.pitch_x + grid.width
         right = (column + 1) * grid.pitch_x
+        middle = left + channel // 2
         for row in range(unary_rows[0], last + 1):
             floor = grid.y(row, heights["VBC"] - half)
-            waist = grid.y(row, heights["VBC"] + half + pitch)
             ceiling = grid.y(row, grid.height if row == lower_row else grid.height - 5 * pitch)
-            sheet = db.Region(db.Box(left - line_pitch, waist, right + gates.right, ceiling))
-            sheet.insert(db.Box(left - brim, floor, right + brim, waist))
-            sheet = (sheet.merged() - keep_out).sized(-rule("met3.width") // 2).sized(rule("met3.width") // 2)
-            tie = db.Point(left + channel // 2, grid.y(row, heights["VDD"]))
-            via2_at(top, tie)
-            top.region("met3", sheet.interacting(db.Region(grow(db.Box(tie, tie), half, half))))
+
+            # PLATE
+            tie = db.Point(middle, grid.y(row, heights["VDD"]))
+            via_at(top, tie)
+            plate = db.Region(db.Box(left + rule("met1.space"), floor, right - rule("met1.space"), ceiling))
+            plate = (plate - plate_keep_out).sized(-rule("met1.width") // 2).sized(rule("met1.width") // 2)
+            top.region("met1", plate.interacting(db.Region(grow(db.Box(tie, tie), half, half))))
+
+            # GUARDS AND PATCHES
+            ties = db.Region()
+            for level in guards:
+                y = grid.y(row, level)
+                horizontal(top, "met2", left + rule("met2.space"), right - rule("met2.space"), y, pad)
+                stack_at(top, db.Point(middle, y))
+                ties.insert(grow(db.Box(middle, y, middle, y), half, half))
+            vbp_top = ceiling if row == lower_row else grid.y(row, guards[2] + half)
+            patches = db.Region(db.Box(left - brim, floor, right + brim, grid.y(row, guards[0] + half)))
+            patches.insert(db.Box(left - line_pitch, grid.y(row, guards[1] - half), right + gates.right, vbp_top))
+            patches = (patches - patch_keep_out).sized(-rule("met3.width") // 2).sized(rule("met3.width") // 2)
+            top.region("met3", patches.interacting(ties))
 
     # SPINES DOWN TO THEIR PORTS
     for net, x in spines.items():

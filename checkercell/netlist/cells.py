@@ -250,8 +250,10 @@ def bias_mirror(params: CellParams) -> h.Module:
             module.add(source(VDD=vdd, VSS=vss, VBP=vdd, VBC=vdd, D=vdd), name=f"dummy{side}")
 
     # COPY INTO THE NMOS DIODE
+    # The copy is BIAS_COPY_STACKS unary stacks in series, so it runs on I_REF divided by that, and
+    # CASCODE_BIAS is sized for the same current.
     sink = nmos(kit, kit.BIAS_SINK.width, kit.BIAS_SINK.length)
-    _stack(module, segment, "copy", vdd, module.VBN, module.IREF, vdd, unary.source.count)
+    _stack(module, segment, "copy", vdd, module.VBN, module.IREF, vdd, unary.source.count * kit.BIAS_COPY_STACKS)
     module.mndiode = sink(d=module.VBN, g=module.VBN, s=vss, b=vss)
 
     # VBC DIODE ON THE MIRRORED CURRENT

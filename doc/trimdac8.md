@@ -1,6 +1,6 @@
 # trimdac8
 
-`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its full-scale drift is measured in sign-off. Its static linearity is measured outside CI, because one run of the linearity bench takes minutes where CI has room for under one, and this note gives the figures and the reasons. The dynamic rows are not measured yet.
+`trimdac8` is the whole block: `bias_mirror`, `thermometer_decoder`, six inverters that delay D[2:0] by the decoder's two gate levels, and `unary_matrix`, wired as the schematic generator `trimdac8` in `checkercell/netlist/cells.py` says. IREF is the gate line VBP of every source. The block is laid out whole on both kits and is clean in drc, lvs and pex there. Its full-scale drift, supply power, settling and glitch are measured in sign-off. Its static linearity is measured outside CI, because one run of the linearity bench takes minutes where CI has room for under one, and this note gives the figures and the reasons.
 
 | Port | Direction | SKY130 edge | SG13G2 edge |
 |---|---|---|---|
@@ -19,10 +19,10 @@
 | data buffers | at the end of the decoder's gate row, on its rails | abutting the decoder's east end |
 | bias mirror | left of the matrix, beside its VBP and VBC pins | east of the matrix trunks, above `lsb_cell` |
 | IOUT, IOUTB | straight down about 11 um from the matrix, between the VSS spine and a VSS shield | straight out of the matrix trunks at the top edge |
-| size | 122.88 x 313.54 um, 38,528 um2 | 153.22 x 288.76 um, 44,242 um2 |
-| devices | 1,060 | 971 (975 drawn, the four shorted dummies of the bias dropped by LVS) |
+| size | 123.51 x 313.54 um, 38,725 um2 | 166.92 x 301.68 um, 50,354 um2 |
+| devices | 1,132 | 971 (975 drawn, the four shorted dummies of the bias dropped by LVS) |
 
-The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` at commit 17f9923 (21 December 2026). Both are over the 20,000 um2 stretch row, which prints unmet. The slot is the lever: on SKY130 about 15 um of the logic column in every current cell is empty and the decoder channels add about a third to the matrix width (see the matrix note). SG13G2's matrix carries 288 fF of wiring on IOUT and 335 fF on IOUTB, 178 fF of it IOUT to IOUTB along the rails, against the plan's 200 fF budget for all of IOUT. The settling bench will show whether this matters.
+The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` of the configurations at commit 365ac10 (22 December 2026). Both are over the 20,000 um2 stretch row, which prints unmet. The slot is the lever: on SKY130 about 15 um of the logic column in every current cell is empty and the decoder channels add about a third to the matrix width (see the matrix note). The shields of the dynamic rows (below) made the SG13G2 block 14 percent larger.
 
 ## Static linearity
 
@@ -62,7 +62,7 @@ Over mismatch samples at `tt`, in the same kind of run (SKY130 39 of the 40 samp
 | full scale | 2.515 to 2.592 uA | 2.486 to 2.541 uA | | |
 | monotonic | every sample | every sample | | |
 
-Every figure that was measured is within its limit. The least margin over the samples is 0.28 LSB of DNL and 0.47 LSB of INL, both on SKY130. Full scale and INL are the end-point figures of the bench. What was not measured, and why:
+Every figure that was measured is within its limit. The runs came before the changes of the dynamic rows (below), which moved wiring and changed the logic of the SKY130 switch buffer but no device of the sources or switches, and a DC sweep sees neither capacitance nor the buffer's timing, so these figures are expected to hold; they have not been run again. The least margin over the samples is 0.28 LSB of DNL and 0.47 LSB of INL, both on SKY130. Full scale and INL are the end-point figures of the bench. What was not measured, and why:
 
 - SKY130 `slow_hot` did not finish. After 100 minutes it had fallen back 66 times, and gmin stepping and source stepping both failed at most of those points, so ngspice reached each of them by its transient operating point. We stopped it.
 - Five samples stopped with no figures: SKY130 sample 12 and SG13G2 samples 5, 7, 8 and 12. At one step each, gmin stepping, source stepping and the transient operating point all failed ("Transient op failed, timestep too small"). These are failures of the simulation, not of the block, but a sign-off run would count each as a failed row, so they belong to the same problem as the run time below.
@@ -101,13 +101,98 @@ We then looked for the cause on SG13G2 with one unary cell alone: a 20 um source
 
 Until then the linearity bench is not listed in the configurations. The linearity rows and the `half_width_source` fault stay pending, each linearity row with its measured worst value.
 
+## Dynamic rows
+
+Four benches clock the extracted block at 1 MS/s. CLK is high for the first half of each period, when the latches are transparent, and D[7:0] change once a falling CLK edge has ended, as the block's interface asks. IOUT and IOUTB each drive 100 kOhm in parallel with 0.5 pF to ground.
+
+| Bench | Codes | Figures |
+|---|---|---|
+| `power` | 0 and 255 in turn, one warm-up cycle and four measured ones | `total_uw`, the mean supply power over the four cycles, for the row `power` and, at ff, 125 C and the highest VDD, for our own row `power_fast_hot`. The parts are the current that leaves through IOUT and IOUTB (array), through IREF (reference) and through VSS, the last split into what flows before anything switches (the two internal bias branches and leakage) and the rest (switching) |
+| `settling` | 64, 192, 64, 63, 191, 63 at successive rising edges | `settle_ns` for 64 to 192 and back (row `settling`) and `binary_settle_ns` for 63 to 191 and back (our own row `settling_binary`), each the worse direction: from the 50 percent point of the rising CLK edge to the last time IOUT is outside 0.5 LSB of the settled value, found up to the next falling edge, with 1000 ns printed when IOUT is still outside there. The settled values come from an operating point at each code in the same deck |
+| `glitch` | 127 to 128 | `impulse_pvs`, the area of IOUT outside the band between the two settled values in the 500 ns after the rising edge (stretch row `glitch`), and `hold_pvs`, the same area while CLK is low and the new code has reached only the latch inputs (printed) |
+| `loading` | 255, CLK high, both outputs at 0.1 V | the capacitance on IOUT alone, on IOUTB alone, and on IOUT with IOUTB driven in opposite phase as in a code step (`iout_step_ff`, our own stretch row `iout_capacitance` against the plan's 200 fF), from the admittance at 1 MHz |
+
+The measurements are `checkercell/measure/power.py`, `settling.py` and `glitch.py`, tested on hand-made waveforms (an RC step against ln(256) tau, a case that settles at 499 ns, one that leaves the band before the falling edge, triangles of known area) and, for power, on a resistor bench run in ngspice against V^2/R. `settling.sp` runs at `reltol=1e-5`: at 1e-4 the error at a fixed time moved by up to 0.31 LSB on SG13G2 and 0.08 LSB on SKY130 against 1e-5 (the block of commit 909832c, `tt`).
+
+Figures of the extracted block, SG13G2 from the clean-clone CI run of commit 365ac10 on 2 cores and SKY130 from a `signoff run` of its configuration with a scratch name on the tree that followed, with the cuts in power described below (22 December 2026):
+
+| Row | SKY130 tt | SKY130 slow_hot | SKY130 fast_cold | SG13G2 tt | SG13G2 slow_hot | SG13G2 fast_cold | Limit |
+|---|---|---|---|---|---|---|---|
+| power | 7.77 uW | 6.74 uW | 8.82 uW | 4.63 uW | 4.01 uW | 5.44 uW | 10 uW |
+| power_fast_hot (ff, 125 C) | | | 9.57 uW | | | 6.30 uW | 10 uW |
+| settling, up / down | 366.1 / 366.1 ns | 376.6 / 368.7 ns | 356.5 / 363.1 ns | 367.1 / 343.3 ns | 361.7 / 344.1 ns | 372.8 / 342.7 ns | 500 ns |
+| settling_binary, up / down | 367.3 / 373.9 ns | 375.6 / 377.2 ns | 360.0 / 370.3 ns | 378.4 / 355.1 ns | 373.2 / 356.8 ns | 385.3 / 354.2 ns | 500 ns |
+| glitch (stretch) | 0 pV s | 0 pV s | 0 pV s | 21.1 pV s | 18.2 pV s | 9.3 pV s | 50 pV s |
+| iout_capacitance (stretch) | 155.9 fF | 156.6 fF | 155.9 fF | 115.8 fF | 115.9 fF | 116.0 fF | 200 fF |
+| hold_pvs (printed) | 475 pV s | 423 pV s | 528 pV s | 348 pV s | 315 pV s | 381 pV s | |
+
+Every binding row is met on both kits. The least margins are 115 ns of settling (SG13G2 binary step at `fast_cold`), 1.18 uW of power at the locked corners (SKY130 `fast_cold`) and 0.43 uW at ff, 125 C (SKY130). The time constant of the steps read from the waveforms at `tt`, 66 ns on SKY130 and 61 to 63 ns on SG13G2, agrees with 100 kOhm times 0.5 pF plus `iout_step_ff` (65.6 and 61.6 ns), and ln(256) times it plus the few nanoseconds from the CLK edge to the switches gives the settling times above, which is the second simulation for both figures.
+
+The capacitance on IOUT was also estimated by hand from the drawn wiring and the junctions, once, to catch a factor of two in the loading bench or the extraction. IOUT was traced through the flattened GDS with a KLayout flood fill from its label, each layer's area, perimeter and parallel runs were taken with the per-layer values of the kit's own Magic extraction rules, and the 34 switch drains were added with their drawn area and perimeter and the junction parameters of the kit's PMOS models at their reverse bias (1.7 V and 1.1 V, the bodies being on VDD). The fringe depends on how much the neighbours shield, so it is given as a range:
+
+| fF, IOUT alone | SKY130 | SG13G2 |
+|---|---|---|
+| wiring by hand: area, fringe, sidewall to IOUTB and to other nets, crossings | 88 to 113 | 80 to 103 |
+| of which beside IOUTB | 37.2 | 16.2 |
+| switch junctions and gate-drain overlap by hand | 6.7 | 6.5 |
+| total by hand | 94 to 120 | 86 to 110 |
+| Magic's extraction, the capacitors on net IOUT | 113.2 | 85.3 |
+| `loading` bench, AC at 1 MHz | 113.8 | 95.6 |
+
+The bench lies inside the hand range on both kits, and the coupling to IOUTB agrees within 1.3 fF. The largest parts are the SKY130 metal 3 run beside IOUTB (277 um, 29 fF) and the SG13G2 metal 2 fringe (48 fF). On SKY130 37 fF of it lies beside IOUTB and counts twice in a step, which is why `iout_step_ff` is 157 fF there against 116 fF on SG13G2.
+
+The power splits as follows (uW, same run):
+
+| Part | SKY130 fast_cold | SKY130 ff, 125 C | SG13G2 fast_cold | SG13G2 ff, 125 C | Plan, fast_cold, SKY130 / SG13G2 |
+|---|---|---|---|---|---|
+| array (IOUT and IOUTB) | 5.05 | 5.05 | 3.31 | 3.26 | 5.05 / 3.37 |
+| reference and internal bias branches (IREF, and VSS before anything switches) | 0.32 | 0.43 | 0.34 | 1.01 | 0.32 / 0.21 |
+| switching | 3.43 | 4.08 | 1.79 | 2.03 | 3.1 / 1.4 |
+| total | 8.82 | 9.57 | 5.44 | 6.30 | 8.5 / 5.0 |
+
+The SKY130 mirror now draws the plan's 160 nA and the SG13G2 one 240 nA (the current cell note), and at 125 C the static part also carries the leakage of the logic, 0.11 uW on SKY130 and 0.69 uW on SG13G2. Switching is over the plan's budget on both kits: the decoder lines and the latch outputs carry more wiring than the plan's 0.8 pF allowed for.
+
+### What the first runs showed and what was changed
+
+The first runs of these benches on the block of commit 909832c failed on both kits. Power on SKY130 was 10.46 uW at `fast_cold` and 11.32 uW at ff, 125 C. Every step of the settling bench printed 1000 ns on SKY130 and the up steps on SG13G2, and the glitch was 945 pV s on SKY130 and 692 pV s on SG13G2. Three causes were found, each by a probe run of the rendered deck with more nodes written:
+
+- The bias lines were kicked by CLK. IREF, the gate line of every source, carries several picofarads of gates and is driven only by the diode-connected 80 nA reference, so a kick on it recovers over microseconds, and VBC over about 300 ns. The matrix's vertical spines (SKY130) and trunks (SG13G2) ran VBC beside CLK (25.6 fF and 46.7 fF), and each CLK edge moved VBC by -112 mV and -143 mV. With only the CLK couplings removed from a copy of the extracted SG13G2 netlist, the glitch fell to 0.5 pV s.
+- The decoder lines kicked IREF when the code changed, 3.3 fF a line on SKY130 and 1.3 fF on SG13G2, where they crossed the VBP row tracks and passed over the source gates. In a 64 to 192 step sixteen lines rise together half a period before the output steps, which left the up steps about 2 LSB low at 500 ns.
+- SG13G2's IOUT rail ran beside IOUTB through every slot, 178 fF that counts twice in a step, so the steps settled with a time constant of 98 ns, and ln(256) of it is already past 500 ns.
+
+The changes, each checked for drc, lvs and pex on the whole block:
+
+| Change | SKY130 | SG13G2 |
+|---|---|---|
+| CLK between supply lines in the vertical spines or trunks | yes | yes |
+| VDD metal 1 over every source gate | yes | yes |
+| decoder lines shielded where they cross VBP and VBC | lines in metal 4 over a VDD metal 1 plate in each channel, with VDD metal 2 guards beside VBP and VBC and metal 3 patches over the crossings | lines dive to metal 1 under a VDD metal 2 plate at each crossing |
+| VDD tracks between VBP, VBC and CLK over the rows, link and drain tracks apart | row tracks reordered, drain tracks between VDD tracks | VDD track above VBP and above VBC, D tracks moved, VDD guards beside the decoder lines through the piece rows |
+| IOUT apart from IOUTB | unchanged (37 fF) | IOUT rail five pitches below IOUTB, trunks spaced (178 to 18 fF) |
+| switch buffer | pull-up through a PMOS gated by the other switch gate, every device at the least size | unchanged |
+| bias mirror | copy branch and VBC diode on 40 nA each instead of 80 nA, VBC within 5 mV | unchanged |
+
+The gated buffer is the main power fix. The long pull-up (W 0.42 by L 4 um) that made the old buffer rise slowly put its gate on every latch output, about 1 pF over the 68 buffers. A shorter pull-up alone (L 1 um) cut the power but moved the crossing up to 1.17 V at `fast_cold` against a gate limit of 1.13 V (a margin of -38 mV), because the latch's Q follows QB by an inverter delay. With the pull-up gated by the other switch gate, a gate can only rise once the other switch is on, so make before break holds by the logic and the crossing sits at 37 to 50 mV at the three corners. The buffer gained one device, 68 in the block. With it the SKY130 block reached 9.81 uW at ff, 125 C, and the shields then added 0.25 uW, since every rising decoder line also charged its VDD sheets. Two more cuts brought it to 9.57 uW: the shields were redrawn as the plate, guards and patches of the table, which kept the couplings and took 160 fF off the decoder lines (0.32 uW), and the mirror's copy branch and VBC diode went to 40 nA each (0.18 uW). The block now holds 1,132 devices, within the plan's 1,200. The extracted couplings after the changes (fF):
+
+| Pair | SKY130 before | SKY130 after | SG13G2 before | SG13G2 after |
+|---|---|---|---|---|
+| CLK to IREF | 6.88 | 0.50 | 5.42 | 0.67 |
+| CLK to VBC | 25.6 | 0.07 | 46.7 | 0.11 |
+| a decoder line to IREF, worst | 3.30 | 0.06 | 1.26 | 0.04 |
+| decoder lines to IREF, all 31 | 30.7 | 0.73 | 12.6 | 0.64 |
+| a switching net to a link node of a binary source, worst | 0.39 | 0.11 | 0.27 | 0.04 |
+| IOUT to IOUTB | 39.1 | 37.4 | 178 | 17.5 |
+
+Two weaknesses remain, both outside the rows. While CLK is low and a new code reaches the latch inputs, IOUT moves: `hold_pvs` reads 423 to 528 pV s on SKY130 and 315 to 381 pV s on SG13G2 for the 127 to 128 change. On SKY130 a probe run showed node D of the three binary cells kicked through its own data line and CLK (about 0.37 and 0.3 fF a cell), dropping by 66 to 107 mV and pulling IOUT down by up to 3 LSB for about 300 ns. The SG13G2 path has not been traced. The output is back within 0.06 LSB by the rising edge, so no row sees it. And on SG13G2 the glitch that remains, 21 pV s, comes from the decoder lines crossing IOUT's metal 3 hops.
+
 ## CI time
 
 The plan budgets CI from a linearity run of about 30 s. Measured on this block:
 
-| Item, one kit | SKY130 CPU minutes | SG13G2 CPU minutes |
+| Item, one kit | SKY130 minutes | SG13G2 minutes |
 |---|---|---|
-| everything that CI runs today (build, drc, lvs, pex, crossing, compliance, start-up, faults, tests) | 5 | 4 |
+| build, drc, lvs, pex, crossing, compliance, start-up, faults, tests (commit c9a8bb6) | 5 | 4 |
+| the same with the power, settling, glitch and loading benches (commit 365ac10) | 28 | 20 |
 | linearity, 43 runs | about 200 | about 600 |
 
-The first row is the wall time of each kit's `signoff run` in the clean-clone CI at commit c9a8bb6 on 2 cores (`taskset -c 0,1`, empty HOME): 265 s and 170 s, the two side by side, and 4 min 55 s for the whole of `.ci/run`. The second row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run. On 2 cores that is about 7 hours of CI, against 60 minutes. The SKY130 netlist that signoff simulates holds 1,060 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.
+The first two rows are the wall times of each kit's `signoff run` in the clean-clone CI on 2 cores (`taskset -c 0,1`, empty HOME), the two kits side by side, each with about one core: 265 s and 170 s at c9a8bb6, and 1,655 s and 1,212 s at 365ac10, when the whole of `.ci/run` took 28 min 14 s. The third row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run, which would add about 7 hours on 2 cores against the 60 minutes CI has. The SKY130 netlist that signoff simulates holds 1,128 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.

@@ -23,14 +23,17 @@ Routing is computed from the placement and the pitch, so another sequence gives 
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| slot pitch | 8.810 x 35.620 um | 12.415 x 32.385 um |
-| row tracks | VDD, VSS, VBP, VBC, CLK, IOUT and IOUTB on metal 2 across each row, IOUT and IOUTB on the cell's own tracks, a VSS shield beside IOUTB | VSS, VBC, VDD, VBP and CLK on metal 3 over each row, IOUT and IOUTB on the cell's metal 2 rails continued through every slot and hopping the column gaps on metal 3 |
-| decoder lines | 31 tracks in a channel below the ring, each rising on metal 3 in the 2.82 um channel beside its column to a metal 1 escape at DIN | 31 metal 3 tracks below the ring, each rising on metal 2 in the gap east of its column |
-| series links | 11 links on tracks of their own between 12 VDD shields at the top of the lower middle row, reached from the upper row by short metal 3 drops | 5 signal tracks and 3 D tracks between 9 VDD shields, 17 metal 3 tracks in the channel between the middle rows |
+| row tracks | metal 2 across each row: VSS and VBC in the band above IOUTB, then CLK, VDD, the three binary drain tracks, a second VDD and VBP, which runs straight through the VBP pads; IOUT and IOUTB on the cell's own tracks, a VSS shield beside IOUTB | metal 3 over each row: VSS, VBC, VDD, VBP and CLK, with a VDD track one pitch above VBP and one above VBC; IOUT and IOUTB on the cell's metal 2 rails, IOUT five pitches below IOUTB, continued through every slot and hopping the column gaps on metal 3 |
+| vertical lines | spines left of the ring: IOUT, IOUTB, VSS, a free position, CLK, VDD, VBP, VBC; CLK in metal 4 between two VDD metal 4 lines over a VDD metal 3 spine | trunks east of the ring, west to east: VBP, VBC, VDD, CLK, VSS, eight free metal 2 pitches, IOUT, IOUTB |
+| decoder lines | 31 tracks in a channel below the ring, each rising in metal 4 in the channel beside its column to a metal 1 escape at DIN; in every row it passes the channel holds a VDD metal 1 plate, VDD metal 2 guards beside VBP and VBC and VDD metal 3 patches over their crossings | 31 metal 3 tracks below the ring, each rising on metal 2 in the gap east of its column, the lowest row's line easternmost; where a line crosses VBP or VBC and their shield tracks it dives to metal 1 under a VDD metal 2 plate, and VDD metal 2 guards flank the lines through the rows of source pieces |
+| source gates | VDD metal 1 over the gates of every unary source and piece | the same |
+| series links | 11 links on tracks of their own between 12 VDD shields at the top of the lower middle row, reached from the upper row by short metal 3 drops | 5 signal tracks between VDD shields in the channel between the middle rows, the 3 D tracks at its top next to the end pieces, and a VDD metal 2 strip between the D drop and the link drop in each end piece |
 | lsb_cell | right of the grid, outside the ring; D1, D2 and D4 on tracks of their own | right of the grid, outside the ring, beside the middle rows; D lines come down on metal 3 |
 | ports | metal 1 pins along the bottom edge | T lines at the bottom edge, the trunks of VBP, VBC, CLK, VSS, IOUT, IOUTB and VDD east of the ring with their labels at the top edge |
 
-Every wire that crosses the ring does so on metal 2 or higher, since the ring is closed on metal 1. Two points are left for the block issue. On SG13G2 the D lines run beside their DIN lines on metal 3 for about 13.7 um over `lsb_cell` without a shield, and in each unary slot the last metal 3 stretch of a decoder line runs about 6 um beside CLK. Neither is a series link or IOUT, which are the nets the plan shields, but a kick from either would show in the settling case with the binary bits set. Magic merges two via 2 cuts of different nets that sit in line at exactly the minimum spacing into one contact, which shorted IOUT to IOUTB on SG13G2 until the via columns were staggered.
+The shields come from the dynamic rows (the block note): every switching line that ran beside or across the gate lines VBP and VBC, or across a link of a binary source, kicked the source currents for microseconds, and IOUT beside IOUTB slowed the steps on SG13G2. The slot pitch is 8.810 by 35.620 um on SKY130 and 13.235 by 34.025 um on SG13G2 (`make check-rings` at commit 365ac10).
+
+Every wire that crosses the ring does so on metal 2 or higher, since the ring is closed on metal 1. Magic merges two via cuts of different nets that sit in line at exactly the minimum spacing into one contact. On SG13G2 this shorted IOUT to IOUTB while their rails ran side by side, and decoder lines to each other at their first dives, so neighbouring dives now differ in length.
 
 ## Guard ring and the ring check
 

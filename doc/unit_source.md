@@ -13,25 +13,25 @@ Every cell of `trimdac8` takes its current from `unit_source`, a long-channel PM
 | SG13G2 | 2 | 1.0 | 4 x 20 | 0.5 / 1.0 | 5 |
 | SG13G2 | 1 | 1.0 | 8 x 20 | 0.5 / 1.0 | 9 |
 
-The SKY130 segments stay under 20 um because the combined models bin `pfet_01v8` only up to that length. VBC comes from a diode-connected PMOS on its own 80 nA (`CASCODE_BIAS` in the kit module), sized so that the drain of the source stack sits about 50 mV above the stack's saturation voltage at `tt`. It is W 0.5 um by 2 x L 16 um on SKY130 and W 0.5 um by L 30 um on SG13G2, and `bias_mirror` will start from it.
+The SKY130 segments stay under 20 um because the combined models bin `pfet_01v8` only up to that length. VBC comes from a diode-connected PMOS on the current of the mirror's copy branch (`CASCODE_BIAS` in the kit module), sized so that the drain of the source stack sits about 50 mV above the stack's saturation voltage at `tt`. It is W 0.5 um by 4 x L 16 um on 40 nA on SKY130 and W 0.5 um by L 30 um on 80 nA on SG13G2, and `bias_mirror` uses it. The SKY130 copy branch and its VBC diode run on half of I_REF (`BIAS_COPY_STACKS` = 2) to save power, because the SKY130 block was over its power limit at ff and 125 C (the block note, Dynamic rows), and the run below is of that sizing. The diode has twice the segments it had on 80 nA, and VBC is 4 to 6 mV lower than with the earlier sizing at the five corners.
 
 ## Results
 
-Every figure below comes from one run of `make characterise` with the binary trim, which made 62 ngspice runs in 124 s on this machine (21 December 2026). Its output is committed as `doc/characterisation/unit_source_<kit>.json` and `inverter_leakage_<kit>.json`, and `tests/test_characterise.py` holds those files to the sizes in the kit modules. The budgets are those of the plan, section Budgets, and the hand calculations are described under Method.
+Every figure below comes from one run of `make characterise` with the binary trim, which made 62 ngspice runs in 280 s on this machine (22 December 2026). Its output is committed as `doc/characterisation/unit_source_<kit>.json` and `inverter_leakage_<kit>.json`, and `tests/test_characterise.py` holds those files to the sizes in the kit modules. The budgets are those of the plan, section Budgets, and the hand calculations are described under Method.
 
 | Figure | Budget | SKY130 | Hand | SG13G2 | Hand |
 |---|---|---|---|---|---|
-| sigma of one unary source, worst corner | at most 0.88 % | 0.838 % (`fast_cold`) | 0.808 % | 0.624 % (`fast_cold`) | 0.691 % |
-| sigma of one unary source, `tt` | | 0.699 % (0.63 to 0.77) | 0.678 % | 0.568 % (0.51 to 0.62) | 0.622 % |
-| sigma of one LSB's worth, `tt` | at most 2.5 % | 1.98 % | 1.92 % | 1.61 % | 1.76 % |
+| sigma of one unary source, worst corner | at most 0.88 % | 0.870 % (`fast_cold`) | 0.810 % | 0.624 % (`fast_cold`) | 0.691 % |
+| sigma of one unary source, `tt` | | 0.726 % (0.65 to 0.80) | 0.679 % | 0.568 % (0.51 to 0.62) | 0.622 % |
+| sigma of one LSB's worth, `tt` | at most 2.5 % | 2.05 % | 1.92 % | 1.61 % | 1.76 % |
 | overdrive at `tt`, top segment | | 0.276 V | 0.295 V | 0.181 V | 0.198 V |
 | overdrive at `slow_hot`, lesser segment | at least 0.15 V | 0.217 V | | 0.209 V | |
-| compliance at `slow_hot` | output range + 50 mV (1.05 V, 0.65 V) | 1.160 V | 1.116 V | 0.705 V | 0.631 V |
-| full-scale drift over the output range, worst | at most 0.5 LSB | 0.074 LSB (slow, cold) | | 0.125 LSB (fast, hot) | |
+| compliance at `slow_hot` | output range + 50 mV (1.05 V, 0.65 V) | 1.159 V | 1.112 V | 0.705 V | 0.631 V |
+| full-scale drift over the output range, worst | at most 0.5 LSB | 0.069 LSB (slow, cold) | | 0.125 LSB (fast, hot) | |
 | unary width | at least twice the minimum (0.84 um, 0.30 um) | 1.0 um | | 1.0 um | |
 | devices in the unary source | at most 3 | 3 | | 2 | |
 
-The bracketed ranges are 95 % intervals of a sigma from 200 pairs. Every budget is met on both kits, at the three locked corners and at the two crossings below.
+The bracketed ranges are 95 % intervals of a sigma from 200 pairs. Every budget is met on both kits, at the three locked corners and at the two crossings below. The SKY130 sigma at `fast_cold` is now 0.010 points under its budget, against 0.042 in the previous run, because the two devices added to the bias of the mismatch decks moved every random draw. Its 95 % interval (0.78 to 0.96 %) reaches past 0.88 %, as it did before, so the budget is met by the estimate and not with confidence.
 
 ### Mismatch
 
@@ -39,10 +39,10 @@ Each weight has 400 copies in four decks of 100, each deck with its own fixed se
 
 | Kit | Weight | sigma of a pair | sigma of one source | one LSB's worth | Hand |
 |---|---|---|---|---|---|
-| SKY130 | 8 | 0.989 % | 0.699 % | 1.98 % | 0.678 % |
-| SKY130 | 4 | 0.789 % | 0.558 % | 1.12 % | 0.479 % |
-| SKY130 | 2 | 0.504 % | 0.356 % | 0.50 % | 0.339 % |
-| SKY130 | 1 | 0.397 % | 0.281 % | 0.28 % | 0.240 % |
+| SKY130 | 8 | 1.027 % | 0.726 % | 2.05 % | 0.679 % |
+| SKY130 | 4 | 0.748 % | 0.529 % | 1.06 % | 0.480 % |
+| SKY130 | 2 | 0.534 % | 0.378 % | 0.53 % | 0.339 % |
+| SKY130 | 1 | 0.384 % | 0.271 % | 0.27 % | 0.240 % |
 | SG13G2 | 8 | 0.804 % | 0.568 % | 1.61 % | 0.622 % |
 | SG13G2 | 4 | 0.645 % | 0.456 % | 0.91 % | 0.440 % |
 | SG13G2 | 2 | 0.458 % | 0.324 % | 0.46 % | 0.311 % |
@@ -52,7 +52,7 @@ The hand column uses the unary gm/Id at `tt` for every weight.
 
 | Kit | `tt` | `slow_hot` | `fast_cold` |
 |---|---|---|---|
-| SKY130, sigma of one unary source | 0.699 % | 0.571 % | 0.838 % |
+| SKY130, sigma of one unary source | 0.726 % | 0.593 % | 0.870 % |
 | SG13G2, sigma of one unary source | 0.568 % | 0.510 % | 0.624 % |
 
 The error grows by 20 % (SKY130) and 10 % (SG13G2) from `tt` to `fast_cold`, because the overdrive falls when the mobility rises. This is why the budget is held at the worst corner and not at `tt` alone.
@@ -61,11 +61,11 @@ The error grows by 20 % (SKY130) and 10 % (SG13G2) from `tt` to `fast_cold`, bec
 
 | Kit | Corner | Vsg (V) | Overdrive top / bottom (V) | Vdsat top (V) | gm/Id (1/V) | Stack Vsd over Vdsat (mV) | Compliance (V) | Drift (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | tt, 1.8 V, 27 C | 1.245 | 0.276 / 0.182 | 0.254 | 6.55 | 65 | 1.417 | 0.036 |
-| SKY130 | slow_hot, 1.62 V, 125 C | 1.136 | 0.332 / 0.217 | 0.313 | 5.42 | 99 | 1.160 | 0.033 |
-| SKY130 | fast_cold, 1.98 V, -40 C | 1.313 | 0.233 / 0.155 | 0.211 | 7.81 | 52 | 1.651 | 0.036 |
-| SKY130 | ss, 1.62 V, -40 C | 1.344 | 0.244 / 0.163 | 0.220 | 7.42 | 37 | 1.280 | 0.074 |
-| SKY130 | ff, 1.62 V, 125 C | 1.102 | 0.319 / 0.208 | 0.302 | 5.59 | 75 | 1.175 | 0.044 |
+| SKY130 | tt, 1.8 V, 27 C | 1.245 | 0.276 / 0.182 | 0.254 | 6.56 | 69 | 1.416 | 0.033 |
+| SKY130 | slow_hot, 1.62 V, 125 C | 1.136 | 0.332 / 0.217 | 0.313 | 5.43 | 103 | 1.159 | 0.031 |
+| SKY130 | fast_cold, 1.98 V, -40 C | 1.313 | 0.233 / 0.155 | 0.211 | 7.83 | 56 | 1.652 | 0.034 |
+| SKY130 | ss, 1.62 V, -40 C | 1.344 | 0.244 / 0.163 | 0.220 | 7.44 | 40 | 1.281 | 0.069 |
+| SKY130 | ff, 1.62 V, 125 C | 1.102 | 0.319 / 0.207 | 0.302 | 5.60 | 80 | 1.175 | 0.041 |
 | SG13G2 | tt, 1.2 V, 27 C | 0.519 | 0.181 | 0.190 | 9.56 | 53 | 0.904 | 0.025 |
 | SG13G2 | slow_hot, 1.08 V, 125 C | 0.536 | 0.209 | 0.233 | 7.93 | 64 | 0.705 | 0.121 |
 | SG13G2 | fast_cold, 1.32 V, -40 C | 0.477 | 0.160 | 0.159 | 11.36 | 46 | 1.069 | -0.009 |
@@ -87,9 +87,9 @@ The lengths came from a model of the current as inversely proportional to the st
 
 | Kit | Corner | 4/8 | 2/8 | 1/8 | carry from code 7 to 8, nominal devices |
 |---|---|---|---|---|---|
-| SKY130 | tt | -0.02 % | +0.03 % | +0.22 % | -0.002 LSB |
-| SKY130 | slow_hot | -0.22 % | +0.12 % | +1.62 % | -0.010 LSB |
-| SKY130 | fast_cold | +0.00 % | -0.06 % | -0.02 % | +0.001 LSB |
+| SKY130 | tt | -0.05 % | -0.00 % | +0.18 % | +0.000 LSB |
+| SKY130 | slow_hot | -0.24 % | +0.11 % | +1.60 % | -0.009 LSB |
+| SKY130 | fast_cold | -0.04 % | -0.11 % | -0.07 % | +0.004 LSB |
 | SG13G2 | tt | +0.07 % | +0.25 % | -0.16 % | -0.006 LSB |
 | SG13G2 | slow_hot | +0.32 % | +1.00 % | +2.03 % | -0.053 LSB |
 | SG13G2 | fast_cold | +0.11 % | +0.23 % | -0.31 % | -0.006 LSB |
@@ -122,7 +122,7 @@ On SKY130 almost all the hot leakage is the PMOS, and L 0.25 um cuts it by a fac
 
 The testbenches are ngspice decks in `benches/characterise/`, written as Jinja2 templates. `checkercell/characterise.py` renders one deck per run into `build/characterise/<kit>/<run>/`, with the netlists written there by the project's own exporter and the kit's ngspice start-up file as `.spiceinit`, so each rendered deck can be run again there with `ngspice -b` (SG13G2 needs `PDK_ROOT` and `PDK=ihp-sg13g2`). The decks use reltol 1e-6, because the drift and mismatch figures are near 0.1 %, the size of ngspice's default reltol. The driver fails on an empty log, an ngspice error line, a value that is missing or not a finite number, or a non-zero exit.
 
-- Bias: a diode-connected unary `unit_source` on an ideal 80 nA sink for VBP, and the cascode bias device on a second 80 nA sink for VBC.
+- Bias: a diode-connected unary `unit_source` on an ideal 80 nA sink for VBP, and the cascode bias device on a second sink of I_REF / `BIAS_COPY_STACKS` for VBC (40 nA on SKY130, 80 nA on SG13G2).
 - Overdrive: Vsg - |Vth| with the model's own threshold (BSIM4 `vth`, PSP `vth`) and the drain at 0 V. The top segment is the one nearest VDD, without body effect. The bottom segment is saturated, sets the current and sees body effect. The budget is held on the lesser.
 - Vdsat: BSIM4 `vdsat`, PSP `vdss`.
 - gm/Id: ln(I(+1 mV) / I(-1 mV)) / 2 mV of gate.
@@ -134,7 +134,7 @@ Each figure is compared once with a hand calculation in `tests/test_characterise
 
 - Mismatch: sqrt((gm/Id x A_VT / sqrt(W L))^2 + (A_beta / sqrt(W L))^2 + (sigma_W / W)^2 / N + (sigma_L / L_seg)^2 / N), with the simulated gm/Id, W L the area of the whole stack and N the segments, since both models draw each term for each device on its own. The SKY130 model holds only the threshold term (A_VT 5.856 mV um). The SG13G2 model adds the current factor (0.33 % um) and 4 nm of width and 2 nm of length on every device. The test allows 25 %.
 - Overdrive at `tt`: the square law with K'/n taken as the slope of sqrt(Id) against Vsg of a unary source between 80 and 320 nA (59 uA/V2 on SKY130, 82 uA/V2 on SG13G2). The test allows 15 %. The same law gives gm/Id = 2/Vov and Vdsat near Vov.
-- Compliance at `slow_hot`: the cascode leaves saturation at VDD - Vsd(stack) - Vdsat(cascode). The simulation runs 44 mV (SKY130) and 73 mV (SG13G2) past this edge, because the stack's own output resistance absorbs the start of the squeeze and PSP's Vdsat of a cascode in weak inversion is generous. The test allows 0 to 100 mV.
+- Compliance at `slow_hot`: the cascode leaves saturation at VDD - Vsd(stack) - Vdsat(cascode). The simulation runs 47 mV (SKY130) and 73 mV (SG13G2) past this edge, because the stack's own output resistance absorbs the start of the squeeze and PSP's Vdsat of a cascode in weak inversion is generous. The test allows 0 to 100 mV.
 - Binary ratios: weight/8 x ((Vsg - |Vth_weight|) / (Vsg - |Vth_8|))^2 with each source's own top-segment threshold. The test allows 12 %.
 - Drift: the loss recomputed from the separate operating point. Leakage: the inverter against its off devices alone, within 20 % at 125 C.
 
