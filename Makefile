@@ -7,7 +7,8 @@ SOURCES := $(filter-out checkercell/characterise.py,$(shell find checkercell -na
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists views test pytest check-rings $(KITS:%=check-rings-%) signoff characterise clean
+.PHONY: all netlists views test pytest check-rings $(KITS:%=check-rings-%) check-sequence $(KITS:%=check-sequence-%) \
+	signoff characterise model model-rail $(KITS:%=model-rail-%) clean
 
 all: $(KITS:%=build/%/.built)
 
@@ -29,7 +30,7 @@ views: all
 	for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/netlist/*.spice views/$$kit/; done
 
 # TESTS AND SIGN-OFF
-test: pytest check-rings signoff
+test: pytest check-rings check-sequence signoff
 
 pytest: all
 	$(PY) -m pytest -q
@@ -39,6 +40,12 @@ check-rings: $(KITS:%=check-rings-%)
 
 $(KITS:%=check-rings-%): check-rings-%: build/%/.built
 	$(PY) -m checkercell.checks.rings $* build/$*/gds/unary_matrix.gds
+
+# The built sequence against a linear gradient of 5 percent along the rows, the columns and the diagonal.
+check-sequence: $(KITS:%=check-sequence-%)
+
+$(KITS:%=check-sequence-%): check-sequence-%: build/%/.built
+	$(PY) -m checkercell.model.check $*
 
 # The two kits are signed off at once, each in its own run folder.
 signoff: all
@@ -57,6 +64,15 @@ signoff: all
 # SIZING STUDY, OUTSIDE CI
 characterise: $(VENV)/.installed
 	$(PY) -m checkercell.characterise
+
+# BEHAVIOURAL MODEL OF THE SEQUENCES AND THE RAIL DROP, OUTSIDE CI
+model: model-rail $(VENV)/.installed
+	$(PY) -m checkercell.model.study
+
+model-rail: $(KITS:%=model-rail-%)
+
+$(KITS:%=model-rail-%): model-rail-%: build/%/.built
+	$(PY) -m checkercell.model.rail $*
 
 clean:
 	rm -rf build

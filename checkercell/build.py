@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from checkercell import kits, layout, sizing
+from checkercell import kits, layout, sequence, sizing
 from checkercell.config import TRIMDAC8, ConfigError, DacConfig
+from checkercell.model import placement
 from checkercell.netlist import cells, export
 
 
@@ -39,6 +40,10 @@ def main(argv=None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(f"configuration {config}")
+
+    # PLACEMENT
+    path = placement.write(sequence.placement(config), config.unary_weight, args.folder / "placement.csv")
+    print(f"placement {path} ({config.sequence})")
 
     # NETLISTS
     modules = cells.build(config)

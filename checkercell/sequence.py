@@ -154,13 +154,15 @@ def _hierarchical_symmetric(free: list[tuple[int, int]], rows: int, columns: int
 def _segmented_antisymmetric(free: list[tuple[int, int]], rows: int, columns: int) -> list[tuple[int, int]]:
     """Four segments along the rows, each a quarter of the columns. Segments of opposite average error
     take turns (first and third, then second and fourth, as in 1, 3, 2, 4), and each segment is walked
-    antisymmetrically: its slots alternate between its lower left and upper right ends towards its
-    middle."""
+    antisymmetrically: its slots alternate between its two corner ends towards its middle. The first two
+    segments start at their lower left end and the last two at their upper right end, so the cells that
+    follow one another in the order also alternate between the bottom and the top rows, and a gradient
+    across the rows cancels within each group of four instead of adding up over it."""
     segments = {segment: [] for segment in range(4)}
     for slot in free:
         segments[min(3, slot[1] * 4 // columns)].append(slot)
     for segment, slots in segments.items():
-        ordered = sorted(slots)
+        ordered = sorted(slots, reverse=segment in (2, 3))
         walked = []
         while ordered:
             walked.append(ordered.pop(0))

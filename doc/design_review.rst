@@ -19,12 +19,12 @@ First review
      - The SKY130 netlist would hold about 2,500 devices if each 8-LSB source were eight 1-LSB units with five-segment stacks. ngspice then takes about 74 s to reach one operating point, so 123 linearity runs a kit take hours.
      - high
      - The unary source is one series stack and one cascode: three devices on SKY130 (W 1.0 um, two segments of L 16 um, cascode W 1.0 um by L 1.0 um). The simulated SKY130 netlist holds at most 1,200 devices (800 in the first plan, raised in the third plan because a static latch and two buffers take about 16 devices a cell), and the 40-sample Monte Carlo at the extreme corners is a study outside CI. The binary sources repeat the unary segment at the unary width, which takes 31 devices for the three of them on SKY130 against 13 in the plan's count, because a narrower source did not hold its ratio over the corners (see the unit source note).
-     - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the extracted SKY130 ``trimdac8`` holds 1,060 devices, but one linearity run takes 3 to 11 minutes instead of 30 s, so the linearity rows are not in CI yet (``doc/trimdac8.md``, issue 13)
+     - ``tests/test_netlist.py`` (three devices in the SKY130 unary source); the device count and wall time of every block issue; the extracted SKY130 ``trimdac8`` holds 1,132 devices, but one linearity run takes 3 to 11 minutes instead of 30 s, so the linearity rows are not in CI yet (``doc/trimdac8.md``, issue 13)
    * - 2
      - A 5% gradient along the 8-slot rows lets the ``raster`` sequence through the sequence check (INL peaks at -0.43 LSB), while along the columns it reaches -2.0 LSB.
      - high
      - The sequence check applies the gradient along the rows, the columns and the diagonal and fails on the worst.
-     - not built yet: the sequence check and the ``raster_gradient`` fault (issue 15, the behavioural model)
+     - ``make check-sequence`` (part of ``make test``) and the ``raster_gradient`` fault on both kits: ``raster`` fails at -2.46 LSB along the columns of the built grid, and the built sequence passes at -0.24 LSB, after the last two segments of the segmented antisymmetric walk were started from their other end (``doc/sequences.md``)
    * - 3
      - A 10 nA unit at the SKY130 minimum width (0.42 um) becomes an illegal 0.21 um device under the ``half_width_source`` fault, and ngspice stops instead of failing DNL. On SG13G2 half of 0.15 um is below the PCell minimum.
      - high
@@ -119,12 +119,12 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - The area estimate came from a 200 um2 slot that is not drawn. The working slot of 12 um by 30 um gives 28,800 um2 for the 80 slots and about 35,000 um2 for the block, against 21,000 um2 in the plan.
      - low
      - The plan gives both ends of the estimate until a slot is drawn, and the 20,000 um2 stretch row prints unmet until then.
-     - the ``area`` stretch row, printed by signoff since ``trimdac8`` is laid out (38,528 um2 on SKY130, 44,242 um2 on SG13G2); the drawn slot of ``current_cell`` (issue 11)
+     - the ``area`` stretch row, printed by signoff since ``trimdac8`` is laid out (38,725 um2 on SKY130, 50,354 um2 on SG13G2); the drawn slot of ``current_cell`` (issue 11)
    * - 4
      - The sequence check's held figures were those of the old 4 by 8 grid. On the 6 by 8 grid with binary pieces ``raster`` gave 2.26 LSB along the columns, 0.26 LSB along the rows and 1.10 LSB along the diagonal in one trial placement, so a test holding 2.1 LSB would fail or be loosened.
      - low
      - The tests compute the held figures from the placer's table of the built grid and keep a 4 by 8 case of their own.
-     - not built yet: the sequence check's tests (issue 15, the behavioural model)
+     - ``tests/test_check_sequence.py`` works the held figures out from the placement table that the build writes, and keeps a 4 by 8 case of its own
    * - 5
      - The next release's floorplan did not follow the new matrix rule. 127 unary slots and 14 binary pieces need 141 active slots, more than a 16 by 8 matrix holds, and about 3,900 devices.
      - low

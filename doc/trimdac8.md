@@ -128,18 +128,18 @@ Figures of the extracted block, SG13G2 from the clean-clone CI run of commit 365
 
 Every binding row is met on both kits. The least margins are 115 ns of settling (SG13G2 binary step at `fast_cold`), 1.18 uW of power at the locked corners (SKY130 `fast_cold`) and 0.43 uW at ff, 125 C (SKY130). The time constant of the steps read from the waveforms at `tt`, 66 ns on SKY130 and 61 to 63 ns on SG13G2, agrees with 100 kOhm times 0.5 pF plus `iout_step_ff` (65.6 and 61.6 ns), and ln(256) times it plus the few nanoseconds from the CLK edge to the switches gives the settling times above, which is the second simulation for both figures.
 
-The capacitance on IOUT was also estimated by hand from the drawn wiring and the junctions, once, to catch a factor of two in the loading bench or the extraction. IOUT was traced through the flattened GDS with a KLayout flood fill from its label, each layer's area, perimeter and parallel runs were taken with the per-layer values of the kit's own Magic extraction rules, and the 34 switch drains were added with their drawn area and perimeter and the junction parameters of the kit's PMOS models at their reverse bias (1.7 V and 1.1 V, the bodies being on VDD). The fringe depends on how much the neighbours shield, so it is given as a range:
+The capacitance on IOUT was also estimated once from the drawn wiring and the junctions with closed-form terms, independent of Magic's extraction and of the simulator, to catch a factor of two in the loading bench or the extraction. IOUT was traced through the flattened GDS with a KLayout flood fill from its label, each layer's area, perimeter and parallel runs were taken with the per-layer values of the kit's own Magic extraction rules, and the 34 switch drains were added with their drawn area and perimeter and the junction parameters of the kit's PMOS models at their reverse bias (1.7 V and 1.1 V, the bodies being on VDD). The fringe depends on how much the neighbours shield, so it is given as a range:
 
 | fF, IOUT alone | SKY130 | SG13G2 |
 |---|---|---|
-| wiring by hand: area, fringe, sidewall to IOUTB and to other nets, crossings | 88 to 113 | 80 to 103 |
+| wiring from the geometry: area, fringe, sidewall to IOUTB and to other nets, crossings | 88 to 113 | 80 to 103 |
 | of which beside IOUTB | 37.2 | 16.2 |
-| switch junctions and gate-drain overlap by hand | 6.7 | 6.5 |
-| total by hand | 94 to 120 | 86 to 110 |
+| switch junctions and gate-drain overlap from the model parameters | 6.7 | 6.5 |
+| total of the estimate | 94 to 120 | 86 to 110 |
 | Magic's extraction, the capacitors on net IOUT | 113.2 | 85.3 |
 | `loading` bench, AC at 1 MHz | 113.8 | 95.6 |
 
-The bench lies inside the hand range on both kits, and the coupling to IOUTB agrees within 1.3 fF. The largest parts are the SKY130 metal 3 run beside IOUTB (277 um, 29 fF) and the SG13G2 metal 2 fringe (48 fF). On SKY130 37 fF of it lies beside IOUTB and counts twice in a step, which is why `iout_step_ff` is 157 fF there against 116 fF on SG13G2.
+The bench lies inside the estimate's range on both kits, and the coupling to IOUTB agrees within 1.3 fF. The largest parts are the SKY130 metal 3 run beside IOUTB (277 um, 29 fF) and the SG13G2 metal 2 fringe (48 fF). On SKY130 37 fF of it lies beside IOUTB and counts twice in a step, which is why `iout_step_ff` is 157 fF there against 116 fF on SG13G2.
 
 The power splits as follows (uW, same run):
 
