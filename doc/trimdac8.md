@@ -62,7 +62,7 @@ Over mismatch samples at `tt`, in the same kind of run (SKY130 39 of the 40 samp
 | full scale | 2.515 to 2.592 uA | 2.486 to 2.541 uA | | |
 | monotonic | every sample | every sample | | |
 
-Every figure that was measured is within its limit. The runs came before the changes of the dynamic rows (below), which moved wiring and changed the logic of the SKY130 switch buffer but no device of the sources or switches, and a DC sweep sees neither capacitance nor the buffer's timing, so these figures are expected to hold; they have not been run again. The least margin over the samples is 0.28 LSB of DNL and 0.47 LSB of INL, both on SKY130. Full scale and INL are the end-point figures of the bench. What was not measured, and why:
+Every figure that was measured is within its limit. The runs came before the changes of the dynamic rows (below), which moved wiring and changed the logic of the SKY130 switch buffer but no device of the sources or switches, and a DC sweep sees neither capacitance nor the buffer's timing, so these figures are expected to hold; they have not been run again. Since then the sequence check has also changed the order of the unary cells (the sequence note), which a sweep with nominal devices does not see either, but each mismatch sample now puts its errors in another order, so the sample figures above belong to the earlier placement. The least margin over the samples is 0.28 LSB of DNL and 0.47 LSB of INL, both on SKY130. Full scale and INL are the end-point figures of the bench. What was not measured, and why:
 
 - SKY130 `slow_hot` did not finish. After 100 minutes it had fallen back 66 times, and gmin stepping and source stepping both failed at most of those points, so ngspice reached each of them by its transient operating point. We stopped it.
 - Five samples stopped with no figures: SKY130 sample 12 and SG13G2 samples 5, 7, 8 and 12. At one step each, gmin stepping, source stepping and the transient operating point all failed ("Transient op failed, timestep too small"). These are failures of the simulation, not of the block, but a sign-off run would count each as a failed row, so they belong to the same problem as the run time below.
@@ -114,19 +114,19 @@ Four benches clock the extracted block at 1 MS/s. CLK is high for the first half
 
 The measurements are `checkercell/measure/power.py`, `settling.py` and `glitch.py`, tested on hand-made waveforms (an RC step against ln(256) tau, a case that settles at 499 ns, one that leaves the band before the falling edge, triangles of known area) and, for power, on a resistor bench run in ngspice against V^2/R. `settling.sp` runs at `reltol=1e-5`: at 1e-4 the error at a fixed time moved by up to 0.31 LSB on SG13G2 and 0.08 LSB on SKY130 against 1e-5 (the block of commit 909832c, `tt`).
 
-Figures of the extracted block, SG13G2 from the clean-clone CI run of commit 365ac10 on 2 cores and SKY130 from a `signoff run` of its configuration with a scratch name on the tree that followed, with the cuts in power described below (22 December 2026):
+Figures of the extracted block, from the clean-clone CI run of commit 36dcee9 on 2 cores (22 December 2026), the first with the sequence of the present placement (the sequence note). The run of commit 8a791bc before it, with the previous placement, gave figures within 1 percent of these:
 
 | Row | SKY130 tt | SKY130 slow_hot | SKY130 fast_cold | SG13G2 tt | SG13G2 slow_hot | SG13G2 fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| power | 7.77 uW | 6.74 uW | 8.82 uW | 4.63 uW | 4.01 uW | 5.44 uW | 10 uW |
-| power_fast_hot (ff, 125 C) | | | 9.57 uW | | | 6.30 uW | 10 uW |
-| settling, up / down | 366.1 / 366.1 ns | 376.6 / 368.7 ns | 356.5 / 363.1 ns | 367.1 / 343.3 ns | 361.7 / 344.1 ns | 372.8 / 342.7 ns | 500 ns |
-| settling_binary, up / down | 367.3 / 373.9 ns | 375.6 / 377.2 ns | 360.0 / 370.3 ns | 378.4 / 355.1 ns | 373.2 / 356.8 ns | 385.3 / 354.2 ns | 500 ns |
-| glitch (stretch) | 0 pV s | 0 pV s | 0 pV s | 21.1 pV s | 18.2 pV s | 9.3 pV s | 50 pV s |
-| iout_capacitance (stretch) | 155.9 fF | 156.6 fF | 155.9 fF | 115.8 fF | 115.9 fF | 116.0 fF | 200 fF |
-| hold_pvs (printed) | 475 pV s | 423 pV s | 528 pV s | 348 pV s | 315 pV s | 381 pV s | |
+| power | 7.73 uW | 6.75 uW | 8.89 uW | 4.58 uW | 4.01 uW | 5.46 uW | 10 uW |
+| power_fast_hot (ff, 125 C) | | | 9.58 uW | | | 6.31 uW | 10 uW |
+| settling, up / down | 364.7 / 366.0 ns | 375.4 / 368.6 ns | 354.9 / 363.0 ns | 366.7 / 343.3 ns | 361.4 / 344.1 ns | 372.2 / 342.7 ns | 500 ns |
+| settling_binary, up / down | 365.5 / 372.7 ns | 374.1 / 376.3 ns | 357.7 / 368.8 ns | 377.3 / 355.0 ns | 372.4 / 356.7 ns | 383.7 / 353.9 ns | 500 ns |
+| glitch (stretch) | 0.70 pV s | 0.11 pV s | 1.86 pV s | 23.0 pV s | 20.2 pV s | 11.1 pV s | 50 pV s |
+| iout_capacitance (stretch) | 155.9 fF | 156.6 fF | 155.9 fF | 115.9 fF | 115.9 fF | 116.0 fF | 200 fF |
+| hold_pvs (printed) | 491 pV s | 441 pV s | 541 pV s | 364 pV s | 330 pV s | 399 pV s | |
 
-Every binding row is met on both kits. The least margins are 115 ns of settling (SG13G2 binary step at `fast_cold`), 1.18 uW of power at the locked corners (SKY130 `fast_cold`) and 0.43 uW at ff, 125 C (SKY130). The time constant of the steps read from the waveforms at `tt`, 66 ns on SKY130 and 61 to 63 ns on SG13G2, agrees with 100 kOhm times 0.5 pF plus `iout_step_ff` (65.6 and 61.6 ns), and ln(256) times it plus the few nanoseconds from the CLK edge to the switches gives the settling times above, which is the second simulation for both figures.
+Every binding row is met on both kits. The least margins are 116 ns of settling (SG13G2 binary step at `fast_cold`), 1.11 uW of power at the locked corners (SKY130 `fast_cold`) and 0.42 uW at ff, 125 C (SKY130). The time constant of the steps read from the waveforms at `tt`, 66 ns on SKY130 and 61 to 63 ns on SG13G2, agrees with 100 kOhm times 0.5 pF plus `iout_step_ff` (65.6 and 61.6 ns), and ln(256) times it plus the few nanoseconds from the CLK edge to the switches gives the settling times above, which is the second simulation for both figures.
 
 The capacitance on IOUT was also estimated once from the drawn wiring and the junctions with closed-form terms, independent of Magic's extraction and of the simulator, to catch a factor of two in the loading bench or the extraction. IOUT was traced through the flattened GDS with a KLayout flood fill from its label, each layer's area, perimeter and parallel runs were taken with the per-layer values of the kit's own Magic extraction rules, and the 34 switch drains were added with their drawn area and perimeter and the junction parameters of the kit's PMOS models at their reverse bias (1.7 V and 1.1 V, the bodies being on VDD). The fringe depends on how much the neighbours shield, so it is given as a range:
 
@@ -147,8 +147,8 @@ The power splits as follows (uW, same run):
 |---|---|---|---|---|---|
 | array (IOUT and IOUTB) | 5.05 | 5.05 | 3.31 | 3.26 | 5.05 / 3.37 |
 | reference and internal bias branches (IREF, and VSS before anything switches) | 0.32 | 0.43 | 0.34 | 1.01 | 0.32 / 0.21 |
-| switching | 3.43 | 4.08 | 1.79 | 2.03 | 3.1 / 1.4 |
-| total | 8.82 | 9.57 | 5.44 | 6.30 | 8.5 / 5.0 |
+| switching | 3.52 | 4.09 | 1.81 | 2.04 | 3.1 / 1.4 |
+| total | 8.89 | 9.58 | 5.46 | 6.31 | 8.5 / 5.0 |
 
 The SKY130 mirror now draws the plan's 160 nA and the SG13G2 one 240 nA (the current cell note), and at 125 C the static part also carries the leakage of the logic, 0.11 uW on SKY130 and 0.69 uW on SG13G2. Switching is over the plan's budget on both kits: the decoder lines and the latch outputs carry more wiring than the plan's 0.8 pF allowed for.
 
@@ -183,7 +183,7 @@ The gated buffer is the main power fix. The long pull-up (W 0.42 by L 4 um) that
 | a switching net to a link node of a binary source, worst | 0.39 | 0.11 | 0.27 | 0.04 |
 | IOUT to IOUTB | 39.1 | 37.4 | 178 | 17.5 |
 
-Two weaknesses remain, both outside the rows. While CLK is low and a new code reaches the latch inputs, IOUT moves: `hold_pvs` reads 423 to 528 pV s on SKY130 and 315 to 381 pV s on SG13G2 for the 127 to 128 change. On SKY130 a probe run showed node D of the three binary cells kicked through its own data line and CLK (about 0.37 and 0.3 fF a cell), dropping by 66 to 107 mV and pulling IOUT down by up to 3 LSB for about 300 ns. The SG13G2 path has not been traced. The output is back within 0.06 LSB by the rising edge, so no row sees it. And on SG13G2 the glitch that remains, 21 pV s, comes from the decoder lines crossing IOUT's metal 3 hops.
+Two weaknesses remain, both outside the rows. While CLK is low and a new code reaches the latch inputs, IOUT moves: `hold_pvs` reads 441 to 541 pV s on SKY130 and 330 to 399 pV s on SG13G2 for the 127 to 128 change. On SKY130 a probe run showed node D of the three binary cells kicked through its own data line and CLK (about 0.37 and 0.3 fF a cell), dropping by 66 to 107 mV and pulling IOUT down by up to 3 LSB for about 300 ns. The SG13G2 path has not been traced. The output is back within 0.06 LSB by the rising edge, so no row sees it. And on SG13G2 the glitch that remains, up to 23 pV s, comes from the decoder lines crossing IOUT's metal 3 hops.
 
 ## CI time
 
@@ -193,6 +193,7 @@ The plan budgets CI from a linearity run of about 30 s. Measured on this block:
 |---|---|---|
 | build, drc, lvs, pex, crossing, compliance, start-up, faults, tests (commit c9a8bb6) | 5 | 4 |
 | the same with the power, settling, glitch and loading benches (commit 365ac10) | 28 | 20 |
+| the same with the sequence check and its fault (commit 36dcee9) | 31 | 20 |
 | linearity, 43 runs | about 200 | about 600 |
 
-The first two rows are the wall times of each kit's `signoff run` in the clean-clone CI on 2 cores (`taskset -c 0,1`, empty HOME), the two kits side by side, each with about one core: 265 s and 170 s at c9a8bb6, and 1,655 s and 1,212 s at 365ac10, when the whole of `.ci/run` took 28 min 14 s. The third row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run, which would add about 7 hours on 2 cores against the 60 minutes CI has. The SKY130 netlist that signoff simulates holds 1,128 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.
+The first three rows are the wall times of each kit's `signoff run` in the clean-clone CI on 2 cores (`taskset -c 0,1`, empty HOME), the two kits side by side, each with about one core: 265 s and 170 s at c9a8bb6, 1,655 s and 1,212 s at 365ac10, when the whole of `.ci/run` took 28 min 14 s, and 1,879 s and 1,175 s at 36dcee9, 32 min 6 s in all. The third row comes from the run times above, about 4.5 minutes a SKY130 run and 14 minutes a SG13G2 run, which would add about 7 hours on 2 cores against the 60 minutes CI has. The SKY130 netlist that signoff simulates holds 1,132 devices, within the plan's 1,200, and SG13G2 971, so the device count is not what costs the time.
