@@ -1,6 +1,7 @@
 import sys
 
 from checkercell.measure.power import rising_edges
+from checkercell.measure.settling import falling_edges
 from checkercell.measure.tables import MeasureError, command, read_table
 
 WINDOW = 500e-9             # s after the 50 percent point of the rising CLK edge
@@ -58,7 +59,7 @@ def figures(waveform: dict[str, list[float]], settled: dict[str, list[float]]) -
     if not rises:
         raise MeasureError("the run holds no rising CLK edge")
     start = rises[0]
-    falls = [moment for moment in rising_edges(time, [high - value for value in clock], high) if moment < start]
+    falls = [moment for moment in falling_edges(time, clock, high) if moment < start]
     if not falls:
         raise MeasureError("the run holds no falling CLK edge before the rising one")
     before, after = settled["iout"]
