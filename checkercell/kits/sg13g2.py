@@ -108,6 +108,7 @@ RULES = {
     "M2.c": 0.005,
     "M2.c1": 0.05,
     "M2.d": 0.144,          # um2
+    "M2.e": 0.24,           # beside Metal2 over 0.39 um wide, run over 1 um
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V1.c": 0.01,

@@ -135,15 +135,26 @@ def trimdac8(config, matrix, decoder, bias, inverter) -> tuple[db.Layout, db.Cel
         drawing.draw("metal1", db.Box(x - reach, rail.bottom, rail.left + _rule("M1.a"), rail.top))
         cut(drawing, "via1", db.Point(x, _centre(rail).y))
 
-    # IREF AND VBC ON METAL3 ACROSS THE TRUNKS
-    # Both gate pads sit at one height, so VBC takes the next track up and drops onto its pad.
-    iref, vbc = _centre(bias_pins["IREF"]), _centre(bias_pins["VBC"])
-    level = max(iref.y, vbc.y) + m3_pitch
-    for point in (iref, vbc, db.Point(trunks["VBP"], iref.y), db.Point(trunks["VBC"], level)):
-        cut(drawing, "via2", point)
-    wire(drawing, "metal3", db.Point(trunks["VBP"], iref.y), iref)
-    wire(drawing, "metal3", db.Point(trunks["VBC"], level), db.Point(vbc.x, level))
-    wire(drawing, "metal3", db.Point(vbc.x, level), vbc)
+    # VDD GUARD BESIDE THE BIAS MIRROR
+    # The IOUTB trunk passes the mirror's gates, and a step of IOUTB would kick IREF through them.
+    x = max(trunks.values()) + m2_pitch
+    rail = bias_pins["VDD"]
+    wire(drawing, "metal2", db.Point(x, bias_box.bottom + reach), db.Point(x, matrix_box.top - reach))
+    cut(drawing, "via1", db.Point(x, _centre(rail).y))
+
+    # IREF AND VBC ON METAL3 ABOVE THE TRUNKS
+    # The gate lines rise past the ends of the other trunks, so that their feeds cross neither CLK nor
+    # an output. The pad further west takes the lower level, so the two feeds never meet.
+    pads = sorted(((_centre(bias_pins["IREF"]), "VBP"), (_centre(bias_pins["VBC"]), "VBC")),
+                  key=lambda item: item[0].x)
+    for index, (pad, trunk) in enumerate(pads):
+        level = matrix_box.top + (2 + 2 * index) * m3_pitch
+        x = trunks[trunk]
+        cut(drawing, "via2", pad)
+        cut(drawing, "via2", db.Point(x, level))
+        wire(drawing, "metal3", pad, db.Point(pad.x, level))
+        wire(drawing, "metal3", db.Point(pad.x, level), db.Point(x, level))
+        drawing.draw("metal2", db.Box(x - m2_half, matrix_box.top - _rule("M2.a"), x + m2_half, level + reach))
 
     # PORTS
     for port, net in TRUNK_PORTS.items():

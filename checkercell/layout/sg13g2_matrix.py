@@ -5,7 +5,7 @@ import klayout.db as db
 
 from checkercell.kits import sg13g2 as kit
 from checkercell.layout.sg13g2 import (EAST, SOUTH, Drawing, _area_rule, _lengthened, _mos, _reach,
-                                       _register_pcells, _rule, _snap_down, _snap_up, check_latchup, cover,
+                                       _register_pcells, _rule, _snap_down, _snap_up, _um, check_latchup, cover,
                                        gate_contact, series, source_columns, unit_source, well_tie)
 from checkercell.layout.sg13g2_steering import current_cell, lsb_cell
 from checkercell.sequence import placement
@@ -13,7 +13,8 @@ from checkercell.sizing import UNARY_WEIGHT, source_geometry
 
 ROW_NETS = ("VSS", "VBC", "VDD", "VBP", "CLK")       # horizontal Metal3 tracks over a row
 TRUNKS = ("VBP", "VBC", "VDD", "CLK", "VSS", "IOUT", "IOUTB")   # vertical Metal2 east of the ring, west to east, CLK between supplies
-TRUNK_GAPS = {"IOUT": 8, "IOUTB": 8}    # empty Metal2 pitches west of an output trunk
+TRUNK_GAPS = {"CLK": 2, "VSS": 1, "IOUT": 8, "IOUTB": 8}     # empty Metal2 pitches west of a trunk
+PLATE_REACH = 1.0       # um of shield plate beyond the Metal3 line that an underpass passes
 SLOT_NETS = {
     "unary": ("VSS", "VBC", "VDD", "VBP", "CLK"),
     "dummy": ("VSS", "VDD"),
@@ -433,6 +434,7 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     trunk_spans = {name: [] for name in TRUNKS}
 
     # ROW TRACKS
+    clock_rows = []
     for row in range(plan.rows):
         slots = [plan.at(row, column) for column in range(plan.columns)]
         nets = [net for net in ROW_NETS if any(net in slot_nets[kinds[(row, slot.column)]] for slot in slots)]
@@ -450,11 +452,13 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
             wire(drawing, "metal3", db.Point(min(drops), y), db.Point(trunk_x[net], y))
             cut(drawing, "via2", db.Point(trunk_x[net], y))
             trunk_spans[net].append(y)
+            if net == "CLK":
+                clock_rows.append(y)
 
     # SHIELDS ABOVE THE GATE LINES
     # VBP and VBC recover from a kick over microseconds, so a VDD track above each keeps CLK and the
     # decoder hops off them. Each entry of crossings spans a gate line and its shield, where the decoder
-    # lines dive to Metal1 under a VDD plate.
+    # lines dive to Metal1 under a VDD plate, and holds the shield tracks that the plate joins.
     crossings = []
     for row in range(plan.rows):
         for net in ("VBP", "VBC"):
@@ -466,11 +470,12 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
             wire(drawing, "metal3", db.Point(min(drops), y), db.Point(trunk_x["VDD"], y))
             cut(drawing, "via2", db.Point(trunk_x["VDD"], y))
             trunk_spans["VDD"].append(y)
-            crossings.append((y - 3 * m3_pitch, y + 2 * m3_pitch, y, min(drops)))
+            crossings.append((y - 3 * m3_pitch, y + 2 * m3_pitch, (y,), min(drops), False))
 
     # OUTPUT RAILS
-    # The cells' IOUT and IOUTB rails run on Metal2, so they hop the gaps between slots on Metal3
-    # over the decoder lines.
+    # The cells' IOUT and IOUTB rails run on Metal2, so they hop the gaps between slots on Metal3.
+    # The decoder lines pass under each hop on Metal1 below a VDD plate, as under the gate lines.
+    output_rows = []
     for row in range(plan.rows):
         if not any(kinds[(row, column)] == "unary" for column in range(plan.columns)):
             continue
@@ -490,14 +495,27 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
             wire(drawing, "metal3", east, db.Point(trunk_x[net], y))
             cut(drawing, "via2", db.Point(trunk_x[net], y))
             trunk_spans[net].append(y)
+        output_rows.append([row * pitch_y + _centre(rail).y for rail in rails.values()])
+        crossings.append((min(output_rows[-1]) - 5 * m3_pitch, max(output_rows[-1]) + 3 * m3_pitch, (),
+                          grid.left, True))
+
+    # A crossing that ends close below the next one joins it, so that the lines dive once under one plate.
+    joined = []
+    for low, high, shields, west, outputs in sorted(crossings):
+        if joined and low - joined[-1][1] < 6 * m2_pitch:
+            before = joined.pop()
+            low, high = before[0], max(before[1], high)
+            shields, west, outputs = before[2] + shields, min(before[3], west), before[4] or outputs
+        joined.append((low, high, shields, west, outputs))
+    crossings = joined
 
     # DECODER LINES
     # Each line rises in the gap east of its column to the DIN pad of its cell. The line of the lowest
     # row runs easternmost, so the shortest line passes the source gates of the next column.
     def rise(x: int, start: int, end: int, outer: bool) -> None:
-        """Metal2 from start to end, on Metal1 under each gate line and its shield. Magic merges Via1 cuts
-        that stand in line at the least spacing, so the dives of neighbouring lines differ in length."""
-        for low, high, _, west in sorted(crossings):
+        """Metal2 from start to end, on Metal1 under each crossing. Magic merges Via1 cuts that stand in
+        line at the least spacing, so the dives of neighbouring lines differ in length."""
+        for low, high, _, west, _ in crossings:
             if x < west or low <= start or end <= high:
                 continue
             if outer:
@@ -524,12 +542,26 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     for column, cells in by_column.items():
         gap = column * pitch_x + footprint.right + _rule("M2.b") + m2_half
         east = gap + (len(cells) + 1) * m2_pitch
-        for low, high, shield, west in crossings:
+        for low, high, shields, west, outputs in crossings:
             if gap < west:
                 continue
-            drawing.draw("metal2", db.Box(gap - m2_half, low + end_reach + _rule("M2.b"), east + m2_half,
-                                          high - end_reach - _rule("M2.b")))
-            cut(drawing, "via2", db.Point(gap, shield))
+            plate = drawing.draw("metal2", db.Box(gap - m2_half, low + end_reach + _rule("M2.b"), east + m2_half,
+                                                  high - end_reach - _rule("M2.b")))
+            for y in shields:
+                cut(drawing, "via2", db.Point(gap, y))
+
+            # Under the output hops the end dives of a gap face the cell's IOUTB strap on Metal1 to the west
+            # and the rail ends of the next slot to the east, so Metal1 screens tied to the plate flank them.
+            if outputs:
+                half, reach = _half("V1.a") + _rule("V1.c"), _half("V1.a") + _rule("V1.c1")
+                for x in (gap, east):
+                    cut(drawing, "via1", db.Point(x, _centre(plate).y))
+                    drawing.draw("metal1", db.Box(x - half, low - 2 * m2_pitch - reach, x + half,
+                                                  high + 2 * m2_pitch + reach))
+
+        # The shield on the east side runs the whole height, because the decoder lines face the source
+        # gate of the next column there.
+        wire(drawing, "metal2", db.Point(east, grid.bottom + end_reach), db.Point(east, grid.top - end_reach))
 
     entries, x = [], grid.left + m2_pitch
     while len(entries) < len(rising):
@@ -594,6 +626,11 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     for weight in weights:
         first = plan.pieces(weight)[0]
         drop(absolute(first, "upper"), tracks[0] if first.row == below else tracks[-1])
+    # Each D line drops into the steering cell midway between its column and the next, clear of the
+    # latch's clock wires and of the DIN line beside the column.
+    d_pads = sorted(_centre(lsb[f"D{weight}"]).x for weight in weights)
+    din_pads = sorted(_centre(lsb[f"DIN{weight}"]).x for weight in weights)
+    shift = _snap_down((din_pads[1] - d_pads[0]) // 2) if len(weights) > 1 else 0
     for link in d_links:
         y = signal_y(link["track"])
         start = absolute(link["slot"], "D")
@@ -604,8 +641,10 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         wire(drawing, "metal2", db.Point(middle, start.y), db.Point(middle, y))
         cut(drawing, "via2", db.Point(middle, tracks[-1]))
         target = _centre(lsb[link["name"]])
-        wire(drawing, "metal3", db.Point(start.x, y), db.Point(target.x, y))
-        wire(drawing, "metal3", db.Point(target.x, y), target)
+        x = target.x + shift
+        wire(drawing, "metal3", db.Point(start.x, y), db.Point(x, y))
+        wire(drawing, "metal3", db.Point(x, y), db.Point(x, target.y))
+        wire(drawing, "metal3", db.Point(x, target.y), target)
         stack(drawing, target, steering_metal2)
 
     # STEERING CELL
@@ -628,10 +667,72 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         pin(drawing, "metal3", f"DIN{weight}", db.Box(pad.x - m3_half, bottom - end_reach, pad.x + m3_half,
                                                        bottom - end_reach + 2 * _rule("M3.a")))
 
-    # TRUNKS
+    # UNDERPASSES
+    # CLK must not cross IOUT, IOUTB, the gate lines or the D tracks, and the outputs must not cross the
+    # gate lines. Where a Metal3 line crosses such a trunk, the trunk dives to Metal1 under a Metal2 plate
+    # joined to a supply trunk.
     top = max(grid.top, ring_box.top) + 2 * m2_pitch
+    plate_reach = _um(PLATE_REACH)
+    dives = {name: [] for name in TRUNKS}
+    order = sorted(TRUNKS, key=lambda name: trunk_x[name])
+
+    def underpass(names: tuple[str, ...], lines: list[int], quiet: str) -> None:
+        half, reach = _half("V1.a") + _rule("V1.c"), _half("V1.a") + _rule("V1.c1")
+        bottom = min(lines) - m3_half - plate_reach
+        upper = max(lines) + m3_half + plate_reach
+        diving = [name for name in names if min(trunk_spans[name]) < min(lines) and max(lines) < top]
+        if not diving:
+            return
+        for step, name in enumerate(diving):
+            # Neighbouring dives end a pitch apart, so that their Via1 cuts do not stand in line.
+            low = bottom - _rule("M2.b") - end_reach - step * m2_pitch
+            high = upper + _rule("M2.b") + end_reach + step * m2_pitch
+            if any(low - m2_pitch < y < high + m2_pitch for y in trunk_spans[name]):
+                raise ValueError(f"the {name} trunk lands a track where it passes under a line")
+            x = trunk_x[name]
+            for y in (low, high):
+                cut(drawing, "via1", db.Point(x, y))
+            drawing.draw("metal1", db.Box(x - half, low - reach, x + half, high + reach))
+            dives[name].append((low, high))
+
+        # Metal1 of the supply beside the outer dives screens them from wiring beyond the plate.
+        xs = [trunk_x[name] for name in diving]
+        screens = [trunk_x[quiet]]
+        if trunk_x[quiet] > min(xs):
+            screens.append(min(xs) - m2_pitch)
+        if trunk_x[quiet] < max(xs):
+            screens.append(max(xs) + m2_pitch)
+        for x in screens:
+            cut(drawing, "via1", db.Point(x, _snap_down((bottom + upper) // 2)))
+            drawing.draw("metal1", db.Box(x - half, low - reach, x + half, high + reach))
+        joined = [*diving, quiet]
+        first = min(order.index(name) for name in joined)
+        last = max(order.index(name) for name in joined)
+        if any(name not in joined for name in order[first:last + 1]):
+            raise ValueError(f"a plate of {quiet} would cover a trunk that does not dive")
+        west = trunk_x[order[first]] - m2_half - m2_pitch
+        if first > 0:
+            west = max(west, trunk_x[order[first - 1]] + m2_half + _rule("M2.e"))
+        east = trunk_x[order[last]] + m2_half + m2_pitch
+        if last + 1 < len(order):
+            east = min(east, trunk_x[order[last + 1]] - m2_half - _rule("M2.e"))
+        drawing.draw("metal2", db.Box(west, bottom, east, upper))
+
+    for y in clock_rows:
+        underpass(("VBP", "VBC"), [y], "VDD")
+    for ys in output_rows:
+        underpass(("VBP", "VBC"), ys, "VDD")
+        underpass(("CLK",), ys, "VSS")
+    underpass(("CLK",), [signal_y(link["track"]) for link in d_links], "VSS")
+    underpass(("IOUT", "IOUTB"), [feeds["CLK"].y], "VSS")
+
+    # TRUNKS
     for name, x in trunk_x.items():
-        wire(drawing, "metal2", db.Point(x, min(trunk_spans[name])), db.Point(x, top))
+        start = min(trunk_spans[name])
+        for low, high in sorted(dives[name]):
+            wire(drawing, "metal2", db.Point(x, start), db.Point(x, low))
+            start = high
+        wire(drawing, "metal2", db.Point(x, start), db.Point(x, top))
         pin(drawing, "metal2", name, db.Box(x - m2_half, top + end_reach - 2 * _rule("M2.a"), x + m2_half,
                                             top + end_reach))
     return drawing.finish(), ring

@@ -485,6 +485,20 @@ def current_cell(unit_current: float) -> tuple[db.Layout, db.Cell]:
     for polygon in cover.each():
         drawing.top.shapes(drawing.layer("metal1")).insert(polygon)
 
+    # POLY SHIELD BESIDE THE SOURCE GATE
+    # The latch and buffer gates face the source gate across the gap to the steering column, and the
+    # Metal1 cover does not stop fringe between poly edges. A poly strip on VDD between them takes
+    # CLK, Q and QB off VBP.
+    width = _rule("Cnt.a") + 2 * _rule("Cnt.d")
+    middle = _snap_down((gate.right + column["placed"]["latch"].box.left) // 2)
+    strip = drawing.draw("gatpoly", db.Box(middle - width // 2, gate.bottom, middle + width // 2, gate.top))
+    if strip.left - gate.right < _rule("Gat.b"):
+        raise ValueError("no room for the poly shield beside the source gate")
+    half, pad_half = _rule("Cnt.a") // 2, _rule("Cnt.a") // 2 + _rule("M1.c1")
+    tie = db.Point(middle, gate.bottom + _rule("M1.e") + pad_half)
+    drawing.draw("cont", db.Box(tie.x - half, tie.y - half, tie.x + half, tie.y + half))
+    drawing.draw("metal1", db.Box(gate.right - _rule("M1.a"), tie.y - pad_half, tie.x + pad_half, tie.y + pad_half))
+
     # OUTPUTS
     bottom = min(source.box.bottom, placed["pair"].box.bottom - _rule("M1.b") - _rule("M2.a"))
     left, right = source.box.left, column["right"]

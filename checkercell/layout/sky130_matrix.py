@@ -384,9 +384,9 @@ def gate_cover(sketch: Sketch, wiring: db.Region) -> db.Region:
 # MATRIX
 def unary_matrix(config) -> list[Sketch]:
     """The placed slots, the binary steering beside them and the guard ring around the slots, with their
-    wiring. Every row carries its own metal 2 tracks, which cross the ring to spines on the left.
-    The decoder lines come from a channel below the ring and rise in metal 4 beside their column. Every
-    port is at the bottom edge."""
+    wiring. Every row carries its own metal 2 tracks, which cross the ring to spines on the left, but for
+    the CLK tracks under the top unary row, which are fed from the right. The decoder lines come from a
+    channel below the ring and rise in metal 4 beside their column. Every port is at the bottom edge."""
     slots = placement(config)
     unit_current = config.unit_current
     unary = source_geometry(kit, sizing.UNARY_WEIGHT, unit_current)
@@ -482,12 +482,26 @@ def unary_matrix(config) -> list[Sketch]:
     reach = {net: [] for net in spines}
     clock_pads = db.Region()
 
+    # CLK TRACKS BESIDE THE OUTPUT SPINES
+    # A CLK track that would cross the IOUT, IOUTB and VSS spines is fed from the right by the CLK jumper of
+    # the binary steering instead, so those spines see no clock edge. Only the top unary row takes its clock
+    # from the CLK spine. A VSS patch of metal 2 over a metal 1 crossing still left 0.01 fF to IOUT for each
+    # spine crossed, from the fringe that the extraction counts around the patch.
+    crossed = ("IOUT", "IOUTB", "VSS")
+    crossing_top = grid.y(unary_rows[-1], max(heights[net] for net in crossed)) + line // 2
+    first_column = min(slot.column for slot in slots.unary()) * grid.pitch_x
+    clock_rows = []
+
     def track(net: str, y: int, right: int) -> None:
-        horizontal(top, "met2", spines[net] - via2_reach, right, y, pad)
         if net == "CLK":
+            clock_rows.append(y)
+            if y < crossing_top:
+                horizontal(top, "met2", first_column, right, y, pad)
+                return
             clock_pads.insert(lift_at(top, db.Point(spines[net], y)))
         else:
             via2_at(top, db.Point(spines[net], y))
+        horizontal(top, "met2", spines[net] - via2_reach, right, y, pad)
         reach[net].append(y)
 
     # ROW TRACKS AND SLOT SUPPLIES
@@ -565,37 +579,42 @@ def unary_matrix(config) -> list[Sketch]:
         horizontal(top, "met2", min(start.x, end.x) - via2_reach, max(start.x, end.x) + via2_reach, start.y, pad)
 
     # BINARY STEERING
-    # The cell sits beside the ring just under the tracks of node D. Its supplies, clock and outputs rise
-    # in metal 3 to the tracks of the unary row above the pieces.
-    jumpers = ("IOUT", "IOUTB", "VSS", "VDD", "CLK")
-    jumper_x = {net: outer.right + margin + line // 2 + index * line_pitch for index, net in enumerate(jumpers)}
-    steering_pads = pins(steering)
+    # The cell is mirrored, so its switch pairs face the tracks of node D just above it and its latches face
+    # the data lines from below. Its supplies, clock and outputs leave on the right, away from the D tracks,
+    # and rise in metal 3 to the tracks of the unary row above the pieces. The CLK jumper runs on over the
+    # CLK tracks of every unary row. The lower an exit, the further out its jumper, so that only the CLK exit
+    # crosses a jumper, that of VDD.
+    jumpers = ("VSS", "IOUT", "IOUTB", "VDD", "CLK")
     steering_iout, steering_ioutb, steering_clock = full_tracks(steering)[:3]
     drains = [grid.y(chain[-1].row, in_band(band_b, 2 + index)) for index, chain in enumerate(chains)]
     exits = {"VSS": steering_iout.bottom - rule("met2.space") - half, "IOUT": steering_iout.center().y,
              "IOUTB": steering_ioutb.center().y, "CLK": steering_clock.center().y,
              "VDD": steering_clock.top + rule("met2.space") + half}
-    origin = db.Vector(jumper_x[jumpers[-1]] + line // 2 + margin, min(drains) - pitch - max(exits.values()))
-    top.cell.insert(db.CellInstArray(import_cell(top.layout, steering.cell).cell_index(), db.Trans(origin)))
+    mirror = db.Trans(db.Trans.M0, outer.right + margin, min(drains) - pitch + min(exits.values()))
+    top.cell.insert(db.CellInstArray(import_cell(top.layout, steering.cell).cell_index(), mirror))
+    steering_pads = {name: box.transformed(mirror) for name, box in pins(steering).items()}
+    side = steering.cell.bbox().transformed(mirror).right
+    jumper_x = {net: side + margin + line // 2 + index * line_pitch for index, net in enumerate(jumpers)}
     for net in jumpers:
-        y, start = exits[net] + origin.y, origin.x
+        y, start = (mirror * db.Point(0, exits[net])).y, side
         if net in ("VSS", "VDD"):
-            strap = steering_pads[net].moved(origin)
-            start = origin.x - half - rule("met1.space")
+            strap = steering_pads[net]
+            start = side + rule("met1.space") + half
             via_at(top, db.Point(start, y))
-            top.rect("met1", start, min(strap.bottom, y), strap.left + bar, max(strap.top, y))
-        horizontal(top, "met2", start, jumper_x[net] - via2_reach, y, pad)
-        target = steering_tracks[net]
-        horizontal(top, "met2", extent.right, jumper_x[net] + via2_reach, target, pad)
-        for level in (y, target):
+            top.rect("met1", strap.right - bar, min(strap.bottom, y), start, max(strap.top, y))
+        horizontal(top, "met2", start, jumper_x[net] + via2_reach, y, pad)
+        targets = clock_rows if net == "CLK" else [steering_tracks[net]]
+        for target in targets:
+            horizontal(top, "met2", extent.right, jumper_x[net] + via2_reach, target, pad)
+        for level in (y, *targets):
             via2_at(top, db.Point(jumper_x[net], level))
-        vertical(top, "met3", y, target, jumper_x[net], line)
+        vertical(top, "met3", min(y, *targets), max(y, *targets), jumper_x[net], line)
 
     # NODE D OF THE BINARY SOURCES
     for index, chain in enumerate(chains):
         end = chain[-1]
         start = frame(end.row, end.column).riser(local["end"]["D"], in_band(band_b, 2 + index))
-        drop = steering_pads[f"D{end.weight}"].center() + origin
+        drop = steering_pads[f"D{end.weight}"].center()
         horizontal(top, "met2", start.x - half, drop.x + via2_reach, start.y, pad)
         for point in (db.Point(drop.x, start.y), drop):
             via2_at(top, point)
@@ -647,10 +666,11 @@ def unary_matrix(config) -> list[Sketch]:
 
     # STEERING DATA
     steering_exit = db.Box(-via2_reach, -half, via2_reach, half)
+    steering_local = pins(steering)
     for weight in config.binary_weights:
-        pin = steering_pads[f"DIN{weight}"]
-        point = escape(steering, pin, steering_exit) + origin
-        moved = pin.moved(origin)
+        name = f"DIN{weight}"
+        point = mirror * escape(steering, steering_local[name], steering_exit)
+        moved = steering_pads[name]
         top.rect("met1", moved.left, moved.bottom, point.x, moved.top)
         stack_at(top, point)
         vertical(top, "met3", edge_pin(f"DIN{weight}", point.x), point.y, point.x, line)
@@ -668,12 +688,19 @@ def unary_matrix(config) -> list[Sketch]:
     # patch also covers the gate contacts of the slot on the right, and in the lower middle row it goes on over
     # the link tracks. Metal 3 along the whole channel put about 150 fF more on the lines, which every rising
     # line charges from VDD.
+    # In a unary row the VBC patch also reaches down over the IOUT and IOUTB tracks, and strips over those
+    # tracks run on to within a space of the middle of the slots on either side. In the row of the end pieces
+    # a patch tied to the VDD track covers the D tracks between it and the fence in the same way. The
+    # extraction counts the fringe of a line's edges out to 8 um, so a patch no wider than the channel left
+    # about half of the coupling.
     plate_keep_out = region(top, "met1").sized(rule("met1.space"))
     patch_keep_out = region(top, "met3").sized(rule("met3.wide_space"))
     highest = {}
     for slot in slots.unary():
         highest[slot.column] = max(highest.get(slot.column, slot.row), slot.row)
     brim = rule("met3.space")
+    strip = (grid.width - brim) // 2
+    drain_rows = {chain[-1].row for chain in chains}
     gates = region(cell, "poly").interacting(db.Region(local["unary"]["VBP"])).bbox()
     guards = (heights["VBC"] + pitch, heights["VBP"] - pitch, heights["VBP"] + pitch)
     for column, last in highest.items():
@@ -699,8 +726,17 @@ def unary_matrix(config) -> list[Sketch]:
                 stack_at(top, db.Point(middle, y))
                 ties.insert(grow(db.Box(middle, y, middle, y), half, half))
             vbp_top = ceiling if row == lower_row else grid.y(row, guards[2] + half)
-            patches = db.Region(db.Box(left - brim, floor, right + brim, grid.y(row, guards[0] + half)))
+            bottom = grid.y(row, heights["IOUT"] - half - pitch) if row in unary_rows else floor
+            patches = db.Region(db.Box(left - brim, bottom, right + brim, grid.y(row, guards[0] + half)))
             patches.insert(db.Box(left - line_pitch, grid.y(row, guards[1] - half), right + gates.right, vbp_top))
+            if row in unary_rows:
+                for net in ("IOUT", "IOUTB"):
+                    y = grid.y(row, heights[net])
+                    patches.insert(db.Box(left - strip, y - pitch + half, right + strip, y + pitch - half))
+            if row in drain_rows:
+                via2_at(top, tie)
+                ties.insert(grow(db.Box(tie, tie), half, half))
+                patches.insert(db.Box(left - strip, tie.y - half, right + strip, grid.y(row, heights["fence"] + half)))
             patches = (patches - patch_keep_out).sized(-rule("met3.width") // 2).sized(rule("met3.width") // 2)
             top.region("met3", patches.interacting(ties))
 

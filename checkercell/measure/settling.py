@@ -4,7 +4,7 @@ from checkercell.measure.power import rising_edges
 from checkercell.measure.tables import MeasureError, command, read_table
 
 BAND_LSB = 0.5
-UNSETTLED_NS = 1000.0       # printed when the output is still outside the band at the next falling edge
+UNSETTLED_NS = 1000.0       # printed when the output is still outside the band at the next rising edge
 # The steps measured, by the codes they join, each in both directions.
 STEPS = {"settle": (64, 192), "binary_settle": (63, 191)}
 
@@ -49,7 +49,7 @@ def figures(waveform: dict[str, list[float]], settled: dict[str, list[float]]) -
         raise MeasureError("settling_dc.txt must list the edges 0, 1, 2 ... in order")
     time, clock, output = waveform["time"], waveform["v(clk)"], waveform["v(iout)"]
     high = max(clock)
-    rises, falls = rising_edges(time, clock, high), falling_edges(time, clock, high)
+    rises = rising_edges(time, clock, high)
     codes, targets = settled["code"], settled["iout"]
     if len(rises) < len(codes) - 1:
         raise MeasureError(f"settling_dc.txt lists {len(codes) - 1} steps, the run holds {len(rises)} rising CLK edges")
@@ -59,10 +59,12 @@ def figures(waveform: dict[str, list[float]], settled: dict[str, list[float]]) -
         for name, (low, top) in STEPS.items():
             if pair not in ((low, top), (top, low)):
                 continue
+            if step + 1 >= len(codes) or codes[step + 1] != codes[step]:
+                raise MeasureError(f"edge {step} is measured, so its code must be held at edge {step + 1}")
             start = rises[step - 1]
-            later = [moment for moment in falls if moment > start]
+            later = [moment for moment in rises if moment > start]
             if not later:
-                raise MeasureError(f"no falling CLK edge ends the window of edge {step}")
+                raise MeasureError(f"no rising CLK edge ends the window of edge {step}")
             band = BAND_LSB * abs(targets[step] - targets[step - 1]) / abs(top - low)
             seconds = settle_time(time, output, start, later[0], targets[step], band)
             direction = "up" if pair[1] > pair[0] else "down"

@@ -24,11 +24,11 @@ Routing is computed from the placement and the pitch, so another sequence gives 
 | | SKY130 | SG13G2 |
 |---|---|---|
 | row tracks | metal 2 across each row: VSS and VBC in the band above IOUTB, then CLK, VDD, the three binary drain tracks, a second VDD and VBP, which runs straight through the VBP pads; IOUT and IOUTB on the cell's own tracks, a VSS shield beside IOUTB | metal 3 over each row: VSS, VBC, VDD, VBP and CLK, with a VDD track one pitch above VBP and one above VBC; IOUT and IOUTB on the cell's metal 2 rails, IOUT five pitches below IOUTB, continued through every slot and hopping the column gaps on metal 3 |
-| vertical lines | spines left of the ring: IOUT, IOUTB, VSS, a free position, CLK, VDD, VBP, VBC; CLK in metal 4 between two VDD metal 4 lines over a VDD metal 3 spine | trunks east of the ring, west to east: VBP, VBC, VDD, CLK, VSS, eight free metal 2 pitches, IOUT, IOUTB |
-| decoder lines | 31 tracks in a channel below the ring, each rising in metal 4 in the channel beside its column to a metal 1 escape at DIN; in every row it passes the channel holds a VDD metal 1 plate, VDD metal 2 guards beside VBP and VBC and VDD metal 3 patches over their crossings | 31 metal 3 tracks below the ring, each rising on metal 2 in the gap east of its column, the lowest row's line easternmost; where a line crosses VBP or VBC and their shield tracks it dives to metal 1 under a VDD metal 2 plate, and VDD metal 2 guards flank the lines through the rows of source pieces |
+| vertical lines | spines left of the ring: IOUT, IOUTB, VSS, a free position, CLK, VDD, VBP, VBC; CLK in metal 4 between two VDD metal 4 lines over a VDD metal 3 spine. Only the top unary row takes CLK from its spine, and the rows below are fed from the right by the CLK jumper of `lsb_cell`, so no CLK track crosses the IOUT, IOUTB and VSS spines | trunks east of the ring, west to east: VBP, VBC, VDD, CLK, VSS, eight free metal 2 pitches, IOUT, IOUTB |
+| decoder lines | 31 tracks in a channel below the ring, each rising in metal 4 in the channel beside its column to a metal 1 escape at DIN; in every row it passes the channel holds a VDD metal 1 plate, VDD metal 2 guards beside VBP and VBC and VDD metal 3 patches over their crossings, and VDD metal 3 over the IOUT and IOUTB tracks that reaches to within a space of the middle of the slots on either side; in the row of the end pieces a VDD metal 3 patch also covers the three D tracks | 31 metal 3 tracks below the ring, each rising on metal 2 in the gap east of its column, the lowest row's line easternmost; where a line crosses VBP or VBC and their shield tracks it dives to metal 1 under a VDD metal 2 plate, and VDD metal 2 guards flank the lines through the rows of source pieces |
 | source gates | VDD metal 1 over the gates of every unary source and piece | the same |
 | series links | 11 links on tracks of their own between 12 VDD shields at the top of the lower middle row, reached from the upper row by short metal 3 drops | 5 signal tracks between VDD shields in the channel between the middle rows, the 3 D tracks at its top next to the end pieces, and a VDD metal 2 strip between the D drop and the link drop in each end piece |
-| lsb_cell | right of the grid, outside the ring; D1, D2 and D4 on tracks of their own | right of the grid, outside the ring, beside the middle rows; D lines come down on metal 3 |
+| lsb_cell | right of the grid, outside the ring, mirrored so that its switch pairs face the D tracks just above it and its latches face the DIN lines from below; its supplies, clock and outputs leave on its right to metal 3 jumpers, so no D track crosses a jumper | right of the grid, outside the ring, beside the middle rows; D lines come down on metal 3 |
 | ports | metal 1 pins along the bottom edge | T lines at the bottom edge, the trunks of VBP, VBC, CLK, VSS, IOUT, IOUTB and VDD east of the ring with their labels at the top edge |
 
 The shields come from the dynamic rows (the block note): every switching line that ran beside or across the gate lines VBP and VBC, or across a link of a binary source, kicked the source currents for microseconds, and IOUT beside IOUTB slowed the steps on SG13G2. The slot pitch is 8.810 by 35.620 um on SKY130 and 13.235 by 34.025 um on SG13G2 (`make check-rings` at commit 365ac10).
