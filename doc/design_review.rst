@@ -39,12 +39,12 @@ First review
      - Node D of the on cells and the long IOUT tracks put about 360 fF on IOUT, which gives about 610 ns of settling against 500 ns.
      - medium
      - IOUT, node D included, has a budget of 200 fF, and IOUT and IOUTB run across the source devices.
-     - the ``settling`` row on both kits, met at every corner (worst 377 ns on SKY130, 373 ns on SG13G2), and the ``loading`` bench with the own stretch row ``iout_capacitance``: 157 fF on SKY130 and 116 fF on SG13G2 in a step, after the SG13G2 IOUT rail was moved away from IOUTB (``doc/trimdac8.md``, Dynamic rows)
+     - the ``settling`` row on both kits, met at every corner (worst 382 ns on SKY130, 370 ns on SG13G2), and the ``loading`` bench with the own stretch row ``iout_capacitance``: 171 fF on SKY130 and 123 fF on SG13G2 in a step, after the SG13G2 IOUT rail was moved away from IOUTB (``doc/trimdac8.md``, Dynamic rows)
    * - 6
-     - The settling search could find a re-entry into the band after the next clock edge and report about 550 ns.
+     - The settling search could find a re-entry into the band after the next clock edge and report about 550 ns. Ending it at the falling CLK edge then hid that edge's kick on the held output, 1.45 LSB on SKY130.
      - medium
-     - The search window ends at the next falling CLK edge, and an output still outside the band there prints 1000 ns.
-     - ``checkercell/measure/settling.py`` ends the search at the next falling CLK edge and prints 1000 ns when IOUT is still outside the band there; ``tests/test_settling.py`` holds both cases
+     - The search ends at the next rising CLK edge, with the new code held for that period, and an output still outside the band there prints 1000 ns. CLK, data and decoder lines are shielded from IOUT and node D.
+     - ``checkercell/measure/settling.py`` searches up to the next rising CLK edge, fails when a measured code is not held, and prints 1000 ns when IOUT is still outside the band there; ``tests/test_settling.py`` holds these cases; the ``settling`` and ``settling_binary`` rows met on both kits with the falling edge judged (``doc/trimdac8.md``, The held output)
    * - 7
      - The SG13G2 mismatch model varies W by 4 nm (one sigma) on every device, which alone gives 2.7% at W 0.15 um.
      - medium
@@ -114,7 +114,7 @@ The first cells changed the plan. The binary sources repeat the unary segment, s
      - The series links between the pieces of a binary source are slow, high-impedance nodes. The middle link of the SKY130 1-LSB stack has about 160 fF and 0.8 us, and 2.5 fF of CLK coupling moves the 1-LSB current by about 0.28 LSB at every edge, with 0.15 LSB left after 500 ns. No bench saw it, since settling steps between codes 64 and 192 with D[2:0] at 0 and linearity is a DC sweep.
      - medium
      - The links run in tracks of their own between VDD shields and cross CLK and the decoder lines at right angles, and the pieces of one source take neighbouring slots where the placement allows. A settling step between codes 63 and 191 is held to the same 500 ns.
-     - the own row ``settling_binary`` of both configurations, met at every corner (worst 377 ns on SKY130, 385 ns on SG13G2); the links run on tracks of their own between VDD shields, and every switching line's coupling to a link node is at most 0.11 fF on SKY130 and 0.04 fF on SG13G2 (``doc/unary_matrix.md``, ``doc/trimdac8.md``)
+     - the own row ``settling_binary`` of both configurations, met at every corner (worst 385 ns on SKY130, 376 ns on SG13G2); the links run on tracks of their own between VDD shields, and every switching line's coupling to an inner node of a binary source is at most 0.048 fF on SKY130 and 0.029 fF on SG13G2 (``doc/unary_matrix.md``, ``doc/trimdac8.md``)
    * - 3
      - The area estimate came from a 200 um2 slot that is not drawn. The working slot of 12 um by 30 um gives 28,800 um2 for the 80 slots and about 35,000 um2 for the block, against 21,000 um2 in the plan.
      - low

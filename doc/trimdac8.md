@@ -19,10 +19,10 @@
 | data buffers | at the end of the decoder's gate row, on its rails | abutting the decoder's east end |
 | bias mirror | left of the matrix, beside its VBP and VBC pins | east of the matrix trunks, above `lsb_cell` |
 | IOUT, IOUTB | straight down about 11 um from the matrix, between the VSS spine and a VSS shield | straight out of the matrix trunks at the top edge |
-| size | 123.51 x 313.54 um, 38,725 um2 | 166.92 x 301.68 um, 50,354 um2 |
+| size | 123.53 x 313.54 um, 38,732 um2 | 168.14 x 303.46 um, 51,025 um2 |
 | devices | 1,132 | 971 (975 drawn, the four shorted dummies of the bias dropped by LVS) |
 
-The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` of the configurations at commit 365ac10 (22 December 2026). Both are over the 20,000 um2 stretch row, which prints unmet. The slot is the lever: on SKY130 about 15 um of the logic column in every current cell is empty and the decoder channels add about a third to the matrix width (see the matrix note). The shields of the dynamic rows (below) made the SG13G2 block 14 percent larger.
+The sizes are signoff's `trimdac8.area_um2` figures from `signoff run` of the configurations at commit bf4da7a (22 December 2026). Both are over the 20,000 um2 stretch row, which prints unmet. The slot is the lever: on SKY130 about 15 um of the logic column in every current cell is empty and the decoder channels add about a third to the matrix width (see the matrix note). The shields of the dynamic rows (below) made the SG13G2 block 16 percent larger.
 
 ## Static linearity
 
@@ -103,43 +103,44 @@ Until then the linearity bench is not listed in the configurations. The linearit
 
 ## Dynamic rows
 
-Four benches clock the extracted block at 1 MS/s. CLK is high for the first half of each period, when the latches are transparent, and D[7:0] change once a falling CLK edge has ended, as the block's interface asks. IOUT and IOUTB each drive 100 kOhm in parallel with 0.5 pF to ground.
+Five benches clock the extracted block at 1 MS/s. CLK is high for the first half of each period, when the latches are transparent, and D[7:0] change once a falling CLK edge has ended, as the block's interface asks. IOUT and IOUTB each drive 100 kOhm in parallel with 0.5 pF to ground.
 
 | Bench | Codes | Figures |
 |---|---|---|
 | `power` | 0 and 255 in turn, one warm-up cycle and four measured ones | `total_uw`, the mean supply power over the four cycles, for the row `power` and, at ff, 125 C and the highest VDD, for our own row `power_fast_hot`. The parts are the current that leaves through IOUT and IOUTB (array), through IREF (reference) and through VSS, the last split into what flows before anything switches (the two internal bias branches and leakage) and the rest (switching) |
-| `settling` | 64, 192, 64, 63, 191, 63 at successive rising edges | `settle_ns` for 64 to 192 and back (row `settling`) and `binary_settle_ns` for 63 to 191 and back (our own row `settling_binary`), each the worse direction: from the 50 percent point of the rising CLK edge to the last time IOUT is outside 0.5 LSB of the settled value, found up to the next falling edge, with 1000 ns printed when IOUT is still outside there. The settled values come from an operating point at each code in the same deck |
+| `settling` | 64, 192, 192, 64, 64, 63, 191, 191, 63, 63 at successive rising edges | `settle_ns` for 64 to 192 and back (row `settling`) and `binary_settle_ns` for 63 to 191 and back (our own row `settling_binary`), each the worse direction: from the 50 percent point of the rising CLK edge to the last time IOUT is outside 0.5 LSB of the settled value, found up to the 50 percent point of the next rising edge, with 1000 ns printed when IOUT is still outside there. Each measured code is held for that whole period, so the falling CLK edge is judged and no data change is. The settled values come from an operating point at each code in the same deck |
 | `glitch` | 127 to 128 | `impulse_pvs`, the area of IOUT outside the band between the two settled values in the 500 ns after the rising edge (stretch row `glitch`), and `hold_pvs`, the same area while CLK is low and the new code has reached only the latch inputs (printed) |
+| `hold` (run outside CI) | 0, 255, 0, 64, 192, 64, 63, 191, 63, 127, 128, 127 | `hold_lsb`, the largest distance of IOUT from the settled value of the code still held, from the falling CLK edge to the rising edge that brings the next code, over every change, and the same for each change (`hold_255_0_lsb` and so on), in LSB of the end-point full scale |
 | `loading` | 255, CLK high, both outputs at 0.1 V | the capacitance on IOUT alone, on IOUTB alone, and on IOUT with IOUTB driven in opposite phase as in a code step (`iout_step_ff`, our own stretch row `iout_capacitance` against the plan's 200 fF), from the admittance at 1 MHz |
 
-The measurements are `checkercell/measure/power.py`, `settling.py` and `glitch.py`, tested on hand-made waveforms (an RC step against ln(256) tau, a case that settles at 499 ns, one that leaves the band before the falling edge, triangles of known area) and, for power, on a resistor bench run in ngspice against V^2/R. `settling.sp` runs at `reltol=1e-5`: at 1e-4 the error at a fixed time moved by up to 0.31 LSB on SG13G2 and 0.08 LSB on SKY130 against 1e-5 (the block of commit 909832c, `tt`).
+The measurements are `checkercell/measure/power.py`, `settling.py`, `glitch.py` and `hold.py`, tested on hand-made waveforms (an RC step against ln(256) tau, a case that settles at 499 ns, a kick after the falling edge that counts and one after the next rising edge that does not, triangles of known area and height) and, for power, on a resistor bench run in ngspice against V^2/R. `settling.sp` runs at `reltol=1e-5`: at 1e-4 the error at a fixed time moved by up to 0.31 LSB on SG13G2 and 0.08 LSB on SKY130 against 1e-5 (the block of commit 909832c, `tt`).
 
-Figures of the extracted block, from the clean-clone CI run of commit 36dcee9 on 2 cores (22 December 2026), the first with the sequence of the present placement (the sequence note). The run of commit 8a791bc before it, with the previous placement, gave figures within 1 percent of these:
+Figures of the extracted block, from `signoff run` of both configurations at commit bf4da7a (22 December 2026, 8 cores):
 
 | Row | SKY130 tt | SKY130 slow_hot | SKY130 fast_cold | SG13G2 tt | SG13G2 slow_hot | SG13G2 fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| power | 7.73 uW | 6.75 uW | 8.89 uW | 4.58 uW | 4.01 uW | 5.46 uW | 10 uW |
-| power_fast_hot (ff, 125 C) | | | 9.58 uW | | | 6.31 uW | 10 uW |
-| settling, up / down | 364.7 / 366.0 ns | 375.4 / 368.6 ns | 354.9 / 363.0 ns | 366.7 / 343.3 ns | 361.4 / 344.1 ns | 372.2 / 342.7 ns | 500 ns |
-| settling_binary, up / down | 365.5 / 372.7 ns | 374.1 / 376.3 ns | 357.7 / 368.8 ns | 377.3 / 355.0 ns | 372.4 / 356.7 ns | 383.7 / 353.9 ns | 500 ns |
-| glitch (stretch) | 0.70 pV s | 0.11 pV s | 1.86 pV s | 23.0 pV s | 20.2 pV s | 11.1 pV s | 50 pV s |
-| iout_capacitance (stretch) | 155.9 fF | 156.6 fF | 155.9 fF | 115.9 fF | 115.9 fF | 116.0 fF | 200 fF |
-| hold_pvs (printed) | 491 pV s | 441 pV s | 541 pV s | 364 pV s | 330 pV s | 399 pV s | |
+| power | 7.75 uW | 6.80 uW | 8.85 uW | 4.68 uW | 4.10 uW | 5.61 uW | 10 uW |
+| power_fast_hot (ff, 125 C) | | | 9.50 uW | | | 6.38 uW | 10 uW |
+| settling, up / down | 371.5 / 372.9 ns | 382.4 / 376.6 ns | 361.4 / 368.5 ns | 365.9 / 349.3 ns | 362.2 / 349.5 ns | 369.6 / 349.2 ns | 500 ns |
+| settling_binary, up / down | 375.7 / 375.0 ns | 385.2 / 379.1 ns | 366.2 / 371.0 ns | 373.5 / 360.5 ns | 371.5 / 361.6 ns | 376.4 / 360.1 ns | 500 ns |
+| glitch (stretch) | 1.31 pV s | 0.45 pV s | 2.74 pV s | 4.50 pV s | 4.76 pV s | 0.05 pV s | 50 pV s |
+| iout_capacitance (stretch) | 170.0 fF | 170.7 fF | 170.0 fF | 122.6 fF | 122.6 fF | 122.8 fF | 200 fF |
+| hold_pvs (printed) | 6.7 pV s | 6.3 pV s | 7.1 pV s | 111 pV s | 99 pV s | 123 pV s | |
 
-Every binding row is met on both kits. The least margins are 116 ns of settling (SG13G2 binary step at `fast_cold`), 1.11 uW of power at the locked corners (SKY130 `fast_cold`) and 0.42 uW at ff, 125 C (SKY130). The time constant of the steps read from the waveforms at `tt`, 66 ns on SKY130 and 61 to 63 ns on SG13G2, agrees with 100 kOhm times 0.5 pF plus `iout_step_ff` (65.6 and 61.6 ns), and ln(256) times it plus the few nanoseconds from the CLK edge to the switches gives the settling times above, which is the second simulation for both figures.
+Every binding row is met on both kits. The least margins are 115 ns of settling (SKY130 binary step at `slow_hot`), 1.15 uW of power at the locked corners (SKY130 `fast_cold`) and 0.50 uW at ff, 125 C (SKY130). The steps agree with the load. 100 kOhm times 0.5 pF plus `iout_step_ff` gives 67.0 ns on SKY130 and 62.3 ns on SG13G2, and ln(256) times it, 371.5 and 345.3 ns, lies within 14 ns of every SKY130 figure and within 17 ns of the SG13G2 down steps. The SG13G2 up steps take 362 to 376 ns, because the decoder lines that rise half a period earlier kick IREF (0.53 fF in all) and the sources recover over microseconds. In the run of commit 36dcee9 the time constants read from the waveforms at `tt` (66 ns and 61 to 63 ns) agreed with the same product, which is the second simulation for both figures. The shields below added 14 fF and 4 fF to `iout_step_ff` and 3 to 7 ns to the steps.
 
-The capacitance on IOUT was also estimated once from the drawn wiring and the junctions with closed-form terms, independent of Magic's extraction and of the simulator, to catch a factor of two in the loading bench or the extraction. IOUT was traced through the flattened GDS with a KLayout flood fill from its label, each layer's area, perimeter and parallel runs were taken with the per-layer values of the kit's own Magic extraction rules, and the 34 switch drains were added with their drawn area and perimeter and the junction parameters of the kit's PMOS models at their reverse bias (1.7 V and 1.1 V, the bodies being on VDD). The fringe depends on how much the neighbours shield, so it is given as a range:
+The capacitance on IOUT was also estimated once, on the layout of commit 36dcee9, from the drawn wiring and the junctions with closed-form terms, independent of Magic's extraction and of the simulator, to catch a factor of two in the loading bench or the extraction. IOUT was traced through the flattened GDS with a KLayout flood fill from its label, each layer's area, perimeter and parallel runs were taken with the per-layer values of the kit's own Magic extraction rules, and the 34 switch drains were added with their drawn area and perimeter and the junction parameters of the kit's PMOS models at their reverse bias (1.7 V and 1.1 V, the bodies being on VDD). The fringe depends on how much the neighbours shield, so it is given as a range:
 
-| fF, IOUT alone | SKY130 | SG13G2 |
-|---|---|---|
-| wiring from the geometry: area, fringe, sidewall to IOUTB and to other nets, crossings | 88 to 113 | 80 to 103 |
-| of which beside IOUTB | 37.2 | 16.2 |
-| switch junctions and gate-drain overlap from the model parameters | 6.7 | 6.5 |
-| total of the estimate | 94 to 120 | 86 to 110 |
-| Magic's extraction, the capacitors on net IOUT | 113.2 | 85.3 |
-| `loading` bench, AC at 1 MHz | 113.8 | 95.6 |
+| fF, IOUT alone | SKY130, 36dcee9 | SKY130, bf4da7a | SG13G2, 36dcee9 | SG13G2, bf4da7a |
+|---|---|---|---|---|
+| wiring from the geometry: area, fringe, sidewall to IOUTB and to other nets, crossings | 88 to 113 | | 80 to 103 | |
+| of which beside IOUTB | 37.2 | | 16.2 | |
+| switch junctions and gate-drain overlap from the model parameters | 6.7 | | 6.5 | |
+| total of the estimate | 94 to 120 | | 86 to 110 | |
+| Magic's extraction, the capacitors on net IOUT | 113.2 | 128.0 | 85.3 | 92.1 |
+| `loading` bench, AC at 1 MHz | 113.8 | 128.1 | 95.6 | 102.4 |
 
-The bench lies inside the estimate's range on both kits, and the coupling to IOUTB agrees within 1.3 fF. The largest parts are the SKY130 metal 3 run beside IOUTB (277 um, 29 fF) and the SG13G2 metal 2 fringe (48 fF). On SKY130 37 fF of it lies beside IOUTB and counts twice in a step, which is why `iout_step_ff` is 157 fF there against 116 fF on SG13G2.
+On the layout of 36dcee9 the bench lay inside the estimate's range on both kits, and the coupling to IOUTB agreed within 1.3 fF. The largest parts were the SKY130 metal 3 run beside IOUTB (277 um, 29 fF) and the SG13G2 metal 2 fringe (48 fF). On SKY130 37 fF lies beside IOUTB and counts twice in a step, which is why `iout_step_ff` is 170 fF there against 123 fF on SG13G2. The geometry estimate was not redone for the shields of the held output (below). On SKY130 they put 87.1 um2 of IOUT's metal 2 under VDD metal 3 with 565 um of edge, which by the same Magic values is 7.5 fF of area and at most 25 fF of fringe, against 16.2 fF more from IOUT to VDD in the extraction (11.0 to 27.2 fF).
 
 The power splits as follows (uW, same run):
 
@@ -147,10 +148,10 @@ The power splits as follows (uW, same run):
 |---|---|---|---|---|---|
 | array (IOUT and IOUTB) | 5.05 | 5.05 | 3.31 | 3.26 | 5.05 / 3.37 |
 | reference and internal bias branches (IREF, and VSS before anything switches) | 0.32 | 0.43 | 0.34 | 1.01 | 0.32 / 0.21 |
-| switching | 3.52 | 4.09 | 1.81 | 2.04 | 3.1 / 1.4 |
-| total | 8.89 | 9.58 | 5.46 | 6.31 | 8.5 / 5.0 |
+| switching | 3.48 | 4.02 | 1.97 | 2.11 | 3.1 / 1.4 |
+| total | 8.85 | 9.50 | 5.61 | 6.38 | 8.5 / 5.0 |
 
-The SKY130 mirror now draws the plan's 160 nA and the SG13G2 one 240 nA (the current cell note), and at 125 C the static part also carries the leakage of the logic, 0.11 uW on SKY130 and 0.69 uW on SG13G2. Switching is over the plan's budget on both kits: the decoder lines and the latch outputs carry more wiring than the plan's 0.8 pF allowed for.
+The SKY130 mirror now draws the plan's 160 nA and the SG13G2 one 240 nA (the current cell note), and at 125 C the static part also carries the leakage of the logic, 0.11 uW on SKY130 and 0.67 uW on SG13G2. Switching is over the plan's budget on both kits: the decoder lines and the latch outputs carry more wiring than the plan's 0.8 pF allowed for.
 
 ### What the first runs showed and what was changed
 
@@ -174,16 +175,67 @@ The changes, each checked for drc, lvs and pex on the whole block:
 
 The gated buffer is the main power fix. The long pull-up (W 0.42 by L 4 um) that made the old buffer rise slowly put its gate on every latch output, about 1 pF over the 68 buffers. A shorter pull-up alone (L 1 um) cut the power but moved the crossing up to 1.17 V at `fast_cold` against a gate limit of 1.13 V (a margin of -38 mV), because the latch's Q follows QB by an inverter delay. With the pull-up gated by the other switch gate, a gate can only rise once the other switch is on, so make before break holds by the logic and the crossing sits at 37 to 50 mV at the three corners. The buffer gained one device, 68 in the block. With it the SKY130 block reached 9.81 uW at ff, 125 C, and the shields then added 0.25 uW, since every rising decoder line also charged its VDD sheets. Two more cuts brought it to 9.57 uW: the shields were redrawn as the plate, guards and patches of the table, which kept the couplings and took 160 fF off the decoder lines (0.32 uW), and the mirror's copy branch and VBC diode went to 40 nA each (0.18 uW). The block now holds 1,132 devices, within the plan's 1,200. The extracted couplings after the changes (fF):
 
-| Pair | SKY130 before | SKY130 after | SG13G2 before | SG13G2 after |
+| Pair | SKY130, first runs | SKY130 now | SG13G2, first runs | SG13G2 now |
 |---|---|---|---|---|
-| CLK to IREF | 6.88 | 0.50 | 5.42 | 0.67 |
-| CLK to VBC | 25.6 | 0.07 | 46.7 | 0.11 |
-| a decoder line to IREF, worst | 3.30 | 0.06 | 1.26 | 0.04 |
-| decoder lines to IREF, all 31 | 30.7 | 0.73 | 12.6 | 0.64 |
-| a switching net to a link node of a binary source, worst | 0.39 | 0.11 | 0.27 | 0.04 |
-| IOUT to IOUTB | 39.1 | 37.4 | 178 | 17.5 |
+| CLK to IREF | 6.88 | 0.49 | 5.42 | 0.067 |
+| CLK to VBC | 25.6 | 0.066 | 46.7 | 0.022 |
+| a decoder line to IREF, worst | 3.30 | 0.059 | 1.26 | 0.033 |
+| decoder lines to IREF, all 31 | 30.7 | 0.71 | 12.6 | 0.53 |
+| a switching net to an inner node of a binary source, worst | 0.39 | 0.048 | 0.27 | 0.029 |
+| IOUT to IOUTB | 39.1 | 36.7 | 178 | 17.5 |
 
-Two weaknesses remain, both outside the rows. While CLK is low and a new code reaches the latch inputs, IOUT moves: `hold_pvs` reads 441 to 541 pV s on SKY130 and 330 to 399 pV s on SG13G2 for the 127 to 128 change. On SKY130 a probe run showed node D of the three binary cells kicked through its own data line and CLK (about 0.37 and 0.3 fF a cell), dropping by 66 to 107 mV and pulling IOUT down by up to 3 LSB for about 300 ns. The SG13G2 path has not been traced. The output is back within 0.06 LSB by the rising edge, so no row sees it. And on SG13G2 the glitch that remains, up to 23 pV s, comes from the decoder lines crossing IOUT's metal 3 hops.
+"Now" is the extraction of `signoff run` at commit bf4da7a, which also holds the shields of the held output below.
+
+### The held output
+
+While CLK is low the latches hold the code, and IOUT must stay within 0.5 LSB of its settled value until the next rising edge, since the settling rows judge that whole period. Two kinds of edge reach it through the wiring in that time: the falling CLK edge, and the next code, which reaches the latch inputs and moves the decoder lines. Node D of a binary source is high impedance (about 3 MOhm against 20 to 25 fF), so charge coupled onto it ends on IOUT while the cell is on. The layout keeps CLK and the data and decoder lines off IOUT, off node D of the binary sources and off the gate lines:
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| CLK and IOUT | only the top unary row takes CLK from its spine; the rows below are fed from the right by the CLK jumper of `lsb_cell`, so no CLK track crosses the output spines | two empty pitches west of the CLK trunk and one between CLK and VSS; IOUT and IOUTB dive to metal 1 under a VSS plate where the CLK feed of `lsb_cell` crosses them, and CLK dives where the output hops and the D tracks cross it |
+| node D of the binary sources | `lsb_cell` mirrored, so its switch pairs sit under the D tracks and its latches face the DIN lines from below; its jumpers leave on its right, so no D track crosses them | each D line drops into `lsb_cell` midway to the next column, clear of its DIN line and the latch clock wires |
+| decoder lines and the outputs | VDD metal 3 over the IOUT and IOUTB tracks where the lines cross, reaching to within a space of the middle of the slots on either side, and over the D tracks in the row of the end pieces | in every output row the lines dive to metal 1 under one VDD metal 2 plate at the IOUT and IOUTB hops, flanked by VDD metal 1 screens |
+| gate lines | the shields of the first runs (above) | a VDD poly strip between each source gate and the steering column; VBP and VBC dive under a VDD plate where CLK and the output hops cross them; IREF and VBC fed on metal 3 above the trunk ends; a VDD guard between the IOUTB trunk and the mirror |
+
+The kit's Magic rules count fringe out to 8 um (`fringeshieldhalo`), so each shield reaches well past the crossing it guards. The couplings into the held output (fF, extraction of commit bf4da7a):
+
+| Pair | SKY130 | SG13G2 |
+|---|---|---|
+| CLK to IOUT | 0.003 | 0.013 |
+| CLK to IOUTB | 0.008 | 0.023 |
+| CLK to node D of a binary source, worst | 0.000 | 0.048 |
+| a DIN line to node D of a binary source, worst | 0.000 | 0.153 |
+| decoder lines to IOUT, all 31 | 0.47 | 0.18 |
+| decoder lines to IOUTB, all 31 | 0.06 | 0.27 |
+| decoder lines to node D of the binary sources | 0.11 | 0.33 |
+| DIN lines to IOUT | 0.002 | 0.17 |
+| CLK wiring in all | 231 | 149 |
+| decoder lines in all | 729 | 1,923 |
+
+The falling CLK edge now moves the held output by at most 0.08 LSB on SKY130 and 0.06 LSB on SG13G2 in the settling runs above, and every step stays inside its band after that edge; the largest error after it is 0.14 LSB (SKY130 `slow_hot`) and 0.25 LSB (SG13G2 `fast_cold`, which is still settling from an up step). The settling rows were also run at the two crossings of the unit source study, slow devices cold and fast devices hot at the lowest supply (`signoff sim` of the settling bench with `--at`, commit bf4da7a):
+
+| Crossing | SKY130 settle / binary | SG13G2 settle / binary |
+|---|---|---|
+| ss, lowest supply, -40 C | 366.4 / 367.3 ns | not measured: the run had not finished after signoff's 30 minutes |
+| ff, lowest supply, 125 C | 377.6 / 382.7 ns | 361.9 / 398.9 ns |
+
+The `hold` bench measures how far the held output moves while the next code arrives (`signoff sim` of the bench on a configuration that adds it to `trimdac8_<kit>.toml`, commit bf4da7a, in LSB of the end-point full scale):
+
+| Change | SKY130 tt | SKY130 slow_hot | SKY130 fast_cold | SG13G2 tt | SG13G2 slow_hot | SG13G2 fast_cold |
+|---|---|---|---|---|---|---|
+| 0 to 255 | 1.45 | 1.29 | 1.60 | 0.70 | 0.62 | 0.78 |
+| 255 to 0 | 1.78 | 1.74 | 1.82 | 1.71 | 1.49 | 1.94 |
+| 64 to 192 | 0.65 | 0.57 | 0.72 | 0.18 | 0.15 | 0.20 |
+| 192 to 64 | 0.90 | 0.85 | 0.96 | 0.57 | 0.48 | 0.64 |
+| 63 to 191 | 0.63 | 0.57 | 0.68 | 0.21 | 0.19 | 0.24 |
+| 191 to 63 | 0.86 | 0.81 | 0.91 | 0.59 | 0.51 | 0.66 |
+| 127 to 128 | 0.24 | 0.22 | 0.25 | 0.69 | 0.58 | 0.79 |
+| 128 to 127 | 0.15 | 0.12 | 0.18 | 0.30 | 0.26 | 0.33 |
+| worst of the 11 changes (`hold_lsb`) | 1.78 | 1.74 | 1.82 | 1.71 | 1.49 | 1.94 |
+
+The hold figure was compared once with a hand calculation: the charge that the moving lines couple into IOUT, each coupling times VDD, over 0.5 pF plus the extracted wiring of IOUT (91 fF on SKY130, 75 fF on SG13G2). For 0 to 255 the binary cells are off before the change, so only the lines' direct coupling counts: 0.47 fF on SKY130 gives 1.42 mV, against 1.45 LSB (1.00 mV) at `tt`, and 0.35 fF of decoder and DIN lines on SG13G2 gives 0.73 mV, against 0.70 LSB (0.99 mV). IOUT rises in both runs, as the lines do. For 255 to 0 the lines also pull node D of the binary cells that are on, and that charge reaches IOUT more slowly, so the calculation gives a range: 1.42 to 1.75 mV on SKY130 against 1.78 LSB, and 0.73 to 2.95 mV on SG13G2 against 1.71 LSB, where the output had not yet settled from the step to 255 (-0.41 LSB at the falling edge).
+
+The bench is not listed in the configurations, because its 11 periods take about 5 minutes a run on SKY130 and 9 on SG13G2, and no row reads it. The output moves most when every line falls while the full code is held (255 to 0). What is left of that comes from the decoder lines' coupling to IREF on SG13G2 (0.53 fF, spread along the lines at about 0.005 fF a line and row) and to IOUT on SKY130 (0.47 fF). Screens of the SG13G2 lines against IREF took it only to 0.45 fF for 35 fF more on the lines, and were left out. The `glitch` bench's `hold_pvs` reads 6 to 7 pV s on SKY130 and 99 to 123 pV s on SG13G2 for the 127 to 128 change.
 
 ## CI time
 
