@@ -5,7 +5,8 @@ Glitch impulse of trimdac8 at the code 127 to 128 transition
 * binary cells turn off. IOUT and IOUTB each drive rload in parallel with cload to ground.
 * An operating point at each code gives the two settled values of IOUT, and checkercell.measure.glitch
 * takes the area of IOUT outside the band between them over the 500 ns after the 50 percent point of
-* that rising edge.
+* that rising edge. A transient that stays between the two settled values, the feedthrough of the rising
+* CLK edge among them, adds nothing, so the figure is not the net glitch impulse.
 .options reltol=1e-5
 .param rate={fsample}
 .param period={1 / rate} edge=1n change={period / 2 + edge}

@@ -109,7 +109,7 @@ Five benches clock the extracted block at 1 MS/s. CLK is high for the first half
 |---|---|---|
 | `power` | 0 and 255 in turn, one warm-up cycle and four measured ones | `total_uw`, the mean supply power over the four cycles, for the row `power` and, at ff, 125 C and the highest VDD, for our own row `power_fast_hot`. The parts are the current that leaves through IOUT and IOUTB (array), through IREF (reference) and through VSS, the last split into what flows before anything switches (the two internal bias branches and leakage) and the rest (switching) |
 | `settling` | 64, 192, 192, 64, 64, 63, 191, 191, 63, 63 at successive rising edges | `settle_ns` for 64 to 192 and back (row `settling`) and `binary_settle_ns` for 63 to 191 and back (our own row `settling_binary`), each the worse direction: from the 50 percent point of the rising CLK edge to the last time IOUT is outside 0.5 LSB of the settled value, found up to the 50 percent point of the next rising edge, with 1000 ns printed when IOUT is still outside there. Each measured code is held for that whole period, so the falling CLK edge is judged and no data change is. The settled values come from an operating point at each code in the same deck |
-| `glitch` | 127 to 128 | `impulse_pvs`, the area of IOUT outside the band between the two settled values in the 500 ns after the rising edge (stretch row `glitch`), and `hold_pvs`, the same area while CLK is low and the new code has reached only the latch inputs (printed) |
+| `glitch` | 127 to 128 | `impulse_pvs`, the area of IOUT outside the band between the two settled values in the 500 ns after the rising edge (stretch row `glitch`; not the net glitch impulse, see below the figures), and `hold_pvs`, the same area while CLK is low and the new code has reached only the latch inputs (printed) |
 | `hold` (run outside CI) | 0, 255, 0, 64, 192, 64, 63, 191, 63, 127, 128, 127 | `hold_lsb`, the largest distance of IOUT from the settled value of the code still held, from the falling CLK edge to the rising edge that brings the next code, over every change, and the same for each change (`hold_255_0_lsb` and so on), in LSB of the end-point full scale |
 | `loading` | 255, CLK high, both outputs at 0.1 V | the capacitance on IOUT alone, on IOUTB alone, and on IOUT with IOUTB driven in opposite phase as in a code step (`iout_step_ff`, our own stretch row `iout_capacitance` against the plan's 200 fF), from the admittance at 1 MHz |
 
@@ -126,6 +126,8 @@ Figures of the extracted block, from `signoff run` of both configurations at com
 | glitch (stretch) | 1.31 pV s | 0.45 pV s | 2.74 pV s | 4.50 pV s | 4.76 pV s | 0.05 pV s | 50 pV s |
 | iout_capacitance (stretch) | 170.0 fF | 170.7 fF | 170.0 fF | 122.6 fF | 122.6 fF | 122.8 fF | 200 fF |
 | hold_pvs (printed) | 6.7 pV s | 6.3 pV s | 7.1 pV s | 111 pV s | 99 pV s | 123 pV s | |
+
+`impulse_pvs` counts only the area of IOUT beyond the two settled values. It leaves out the net area of the transient between them, including the feedthrough of the rising CLK edge, so it is not the net glitch impulse.
 
 Every binding row is met on both kits. The least margins are 115 ns of settling (SKY130 binary step at `slow_hot`), 1.15 uW of power at the locked corners (SKY130 `fast_cold`) and 0.50 uW at ff, 125 C (SKY130). The steps agree with the load. 100 kOhm times 0.5 pF plus `iout_step_ff` gives 67.0 ns on SKY130 and 62.3 ns on SG13G2, and ln(256) times it, 371.5 and 345.3 ns, lies within 14 ns of every SKY130 figure and within 17 ns of the SG13G2 down steps. The SG13G2 up steps take 362 to 376 ns, because the decoder lines that rise half a period earlier kick IREF (0.53 fF in all) and the sources recover over microseconds. In the run of commit 36dcee9 the time constants read from the waveforms at `tt` (66 ns and 61 to 63 ns) agreed with the same product, which is the second simulation for both figures. The shields below added 14 fF and 4 fF to `iout_step_ff` and 3 to 7 ns to the steps.
 
@@ -155,9 +157,9 @@ The SKY130 mirror now draws the plan's 160 nA and the SG13G2 one 240 nA (the cur
 
 ### What the first runs showed and what was changed
 
-The first runs of these benches on the block of commit 909832c failed on both kits. Power on SKY130 was 10.46 uW at `fast_cold` and 11.32 uW at ff, 125 C. Every step of the settling bench printed 1000 ns on SKY130 and the up steps on SG13G2, and the glitch was 945 pV s on SKY130 and 692 pV s on SG13G2. Three causes were found, each by a probe run of the rendered deck with more nodes written:
+The first runs of these benches on the block of commit 909832c failed on both kits. Power on SKY130 was 10.46 uW at `fast_cold` and 11.32 uW at ff, 125 C. Every step of the settling bench printed 1000 ns on SKY130 and the up steps on SG13G2, and `impulse_pvs` of the glitch bench was 945 pV s on SKY130 and 692 pV s on SG13G2. Three causes were found, each by a probe run of the rendered deck with more nodes written:
 
-- The bias lines were kicked by CLK. IREF, the gate line of every source, carries several picofarads of gates and is driven only by the diode-connected 80 nA reference, so a kick on it recovers over microseconds, and VBC over about 300 ns. The matrix's vertical spines (SKY130) and trunks (SG13G2) ran VBC beside CLK (25.6 fF and 46.7 fF), and each CLK edge moved VBC by -112 mV and -143 mV. With only the CLK couplings removed from a copy of the extracted SG13G2 netlist, the glitch fell to 0.5 pV s.
+- The bias lines were kicked by CLK. IREF, the gate line of every source, carries several picofarads of gates and is driven only by the diode-connected 80 nA reference, so a kick on it recovers over microseconds, and VBC over about 300 ns. The matrix's vertical spines (SKY130) and trunks (SG13G2) ran VBC beside CLK (25.6 fF and 46.7 fF), and each CLK edge moved VBC by -112 mV and -143 mV. With only the CLK couplings removed from a copy of the extracted SG13G2 netlist, `impulse_pvs` fell to 0.5 pV s.
 - The decoder lines kicked IREF when the code changed, 3.3 fF a line on SKY130 and 1.3 fF on SG13G2, where they crossed the VBP row tracks and passed over the source gates. In a 64 to 192 step sixteen lines rise together half a period before the output steps, which left the up steps about 2 LSB low at 500 ns.
 - SG13G2's IOUT rail ran beside IOUTB through every slot, 178 fF that counts twice in a step, so the steps settled with a time constant of 98 ns, and ln(256) of it is already past 500 ns.
 
