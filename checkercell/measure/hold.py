@@ -2,7 +2,7 @@ import sys
 
 from checkercell.measure.power import rising_edges
 from checkercell.measure.settling import falling_edges
-from checkercell.measure.tables import MeasureError, command, read_table
+from checkercell.measure.tables import MeasureError, check_clocked, command, read_table
 
 FULL_SCALE_CODE = 255
 
@@ -16,13 +16,7 @@ def movement(time: list[float], output: list[float], start: float, stop: float, 
 
 
 def figures(waveform: dict[str, list[float]], settled: dict[str, list[float]]) -> dict[str, float]:
-    if tuple(waveform) != ("time", "v(clk)", "v(iout)"):
-        raise MeasureError(f"hold.txt must hold time, v(clk) and v(iout), got {', '.join(waveform)}")
-    if tuple(settled) != ("edge", "code", "iout"):
-        raise MeasureError(f"hold_dc.txt must hold edge, code and iout, got {', '.join(settled)}")
-    edges_listed = settled["edge"]
-    if edges_listed != [float(index) for index in range(len(edges_listed))]:
-        raise MeasureError("hold_dc.txt must list the edges 0, 1, 2 ... in order")
+    check_clocked(waveform, settled, "hold")
     codes, targets = settled["code"], settled["iout"]
     values = dict(zip(codes, targets))
     if 0.0 not in values or float(FULL_SCALE_CODE) not in values:

@@ -1,7 +1,7 @@
 import sys
 
 from checkercell.measure.power import rising_edges
-from checkercell.measure.tables import MeasureError, command, read_table
+from checkercell.measure.tables import MeasureError, check_clocked, command, read_table
 
 BAND_LSB = 0.5
 UNSETTLED_NS = 1000.0       # printed when the output is still outside the band at the next rising edge
@@ -40,13 +40,7 @@ def settle_time(time: list[float], output: list[float], start: float, stop: floa
 
 
 def figures(waveform: dict[str, list[float]], settled: dict[str, list[float]]) -> dict[str, float]:
-    if tuple(waveform) != ("time", "v(clk)", "v(iout)"):
-        raise MeasureError(f"settling.txt must hold time, v(clk) and v(iout), got {', '.join(waveform)}")
-    if tuple(settled) != ("edge", "code", "iout"):
-        raise MeasureError(f"settling_dc.txt must hold edge, code and iout, got {', '.join(settled)}")
-    edges_listed = settled["edge"]
-    if edges_listed != [float(index) for index in range(len(edges_listed))]:
-        raise MeasureError("settling_dc.txt must list the edges 0, 1, 2 ... in order")
+    check_clocked(waveform, settled, "settling")
     time, clock, output = waveform["time"], waveform["v(clk)"], waveform["v(iout)"]
     high = max(clock)
     rises = rising_edges(time, clock, high)

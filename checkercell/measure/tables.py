@@ -32,6 +32,18 @@ def read_table(path: Path) -> dict[str, list[float]]:
     return columns
 
 
+def check_clocked(waveform: dict[str, list[float]], settled: dict[str, list[float]], bench: str) -> None:
+    """The tables of a clocked bench: IOUT against CLK in <bench>.txt, and the settled IOUT of each
+    rising edge, listed in order, in <bench>_dc.txt."""
+    if tuple(waveform) != ("time", "v(clk)", "v(iout)"):
+        raise MeasureError(f"{bench}.txt must hold time, v(clk) and v(iout), got {', '.join(waveform)}")
+    if tuple(settled) != ("edge", "code", "iout"):
+        raise MeasureError(f"{bench}_dc.txt must hold edge, code and iout, got {', '.join(settled)}")
+    edges = settled["edge"]
+    if edges != [float(index) for index in range(len(edges))]:
+        raise MeasureError(f"{bench}_dc.txt must list the edges 0, 1, 2 ... in order")
+
+
 def _is_number(text: str) -> bool:
     try:
         return math.isfinite(float(text))
