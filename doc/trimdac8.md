@@ -218,8 +218,10 @@ The falling CLK edge now moves the held output by at most 0.08 LSB on SKY130 and
 
 | Crossing | SKY130 settle / binary | SG13G2 settle / binary |
 |---|---|---|
-| ss, lowest supply, -40 C | 366.4 / 367.3 ns | not measured: the run had not finished after signoff's 30 minutes |
+| ss, lowest supply, -40 C | 366.4 / 367.3 ns | 367.1 / 372.5 ns |
 | ff, lowest supply, 125 C | 377.6 / 382.7 ns | 361.9 / 398.9 ns |
+
+At SG13G2's cold crossing one run of the bench takes 66 minutes, so that run had the bench's time-out raised to 150 minutes (`minutes` in a copy of the configuration); at signoff's default of 30 it did not finish.
 
 The `hold` bench measures how far the held output moves while the next code arrives (`signoff sim` of the bench on a configuration that adds it to `trimdac8_<kit>.toml`, commit bf4da7a, in LSB of the end-point full scale):
 
