@@ -4,6 +4,7 @@ import pytest
 
 from checkercell.measure import crossing
 from checkercell.measure.crossing import MeasureError
+from waveforms import write_table
 
 VDD = 1.8
 STEP = 0.05e-9
@@ -37,12 +38,6 @@ def gates(edges: list[tuple[float, float, float]]) -> dict[str, list[float]]:
         first.append(value_first)
         second.append(value_second)
     return {"time": times, "v(xdut.sw)": first, "v(xdut.swb)": second}
-
-
-def write_table(path, table: dict[str, list[float]]) -> None:
-    lines = [" ".join(table)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*table.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def sweep(knee: float, full: float = 80e-9) -> dict[str, list[float]]:

@@ -4,6 +4,7 @@ import pytest
 
 from checkercell.measure import glitch
 from checkercell.measure.tables import MeasureError, read_table
+from waveforms import write_table
 
 CASES = Path(__file__).parent / "cases" / "glitch"
 VDD = 1.8
@@ -40,12 +41,6 @@ def run(level: float, pulses: list[tuple[float, float, float]], stop: float = 1.
 def settled(edges=(0.0, 1.0)) -> dict[str, list[float]]:
     return {"edge": list(edges), "code": [127.0 + index for index in range(len(edges))],
             "iout": [LOW + index * (HIGH - LOW) for index in range(len(edges))]}
-
-
-def write_table(path, columns: dict[str, list[float]]) -> None:
-    lines = [" ".join(columns)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # AREA OUTSIDE THE BAND

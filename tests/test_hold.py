@@ -2,6 +2,7 @@ import pytest
 
 from checkercell.measure import hold
 from checkercell.measure.tables import MeasureError
+from waveforms import write_table
 
 VDD = 1.8
 PERIOD = 1e-6
@@ -38,12 +39,6 @@ def run(codes: list[int], bumps: list[tuple[int, float, float]]) -> tuple[dict, 
     settled = {"edge": [float(edge) for edge in range(len(codes))], "code": [float(code) for code in codes],
                "iout": [code * VOLTS_PER_CODE for code in codes]}
     return waveform, settled
-
-
-def write_table(path, columns: dict[str, list[float]]) -> None:
-    lines = [" ".join(columns)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # HELD OUTPUT

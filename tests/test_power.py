@@ -5,7 +5,7 @@ import pytest
 
 from checkercell.measure import power
 from checkercell.measure.tables import MeasureError, read_table
-from waveforms import pwl
+from waveforms import pwl, write_table
 
 CASES = Path(__file__).parent / "cases" / "power"
 VDD = 1.8
@@ -37,12 +37,6 @@ def table(supply, outputs=None, reference=None, returned=None, stop: float = 6e-
     columns = {"time": times, "v(clk)": [clock(moment) for moment in times], "v(vdd)": [VDD] * len(times)}
     columns.update({name: [pwl(points, moment) for moment in times] for name, points in parts.items()})
     return columns
-
-
-def write_table(path, columns: dict[str, list[float]]) -> None:
-    lines = [" ".join(columns)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # MEAN POWER

@@ -5,7 +5,7 @@ import pytest
 
 from checkercell.measure import settling
 from checkercell.measure.tables import MeasureError, read_table
-from waveforms import pwl
+from waveforms import pwl, write_table
 
 CASES = Path(__file__).parent / "cases" / "settling"
 VDD = 1.8
@@ -60,12 +60,6 @@ def by_direction(codes: list[int], up: float, down: float, binary: float = 20e-9
         else:
             shapes.append(exponential(binary))
     return shapes
-
-
-def write_table(path, columns: dict[str, list[float]]) -> None:
-    lines = [" ".join(columns)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def command(folder, waveform, settled, capsys) -> dict[str, str]:

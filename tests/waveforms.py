@@ -6,3 +6,10 @@ def pwl(points: list[tuple[float, float]], moment: float) -> float:
         if moment <= right:
             return low + (high - low) * (moment - left) / (right - left)
     return points[-1][1]
+
+
+def write_table(path, columns: dict[str, list[float]]) -> None:
+    """A table in the form ngspice's wrdata writes with wr_singlescale and wr_vecnames."""
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
