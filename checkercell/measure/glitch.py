@@ -1,7 +1,6 @@
 import sys
 
-from checkercell.measure.power import rising_edges
-from checkercell.measure.settling import falling_edges
+from checkercell.measure.power import falling_edges, rising_edges
 from checkercell.measure.tables import MeasureError, command, read_table
 
 WINDOW = 500e-9             # s after the 50 percent point of the rising CLK edge

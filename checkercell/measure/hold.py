@@ -1,7 +1,6 @@
 import sys
 
-from checkercell.measure.power import rising_edges
-from checkercell.measure.settling import falling_edges
+from checkercell.measure.power import falling_edges, rising_edges
 from checkercell.measure.tables import MeasureError, check_clocked, command, read_table
 
 FULL_SCALE_CODE = 255

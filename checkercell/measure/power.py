@@ -17,6 +17,11 @@ def rising_edges(time: list[float], clock: list[float], high: float) -> list[flo
     return edges
 
 
+def falling_edges(time: list[float], clock: list[float], high: float) -> list[float]:
+    """Times where the clock crosses half of high downwards."""
+    return rising_edges(time, [high - value for value in clock], high)
+
+
 def mean(time: list[float], values: list[float], start: float, stop: float) -> float:
     """Mean of a piecewise linear waveform from start to stop (trapezoids, cut at both ends)."""
     if not time[0] <= start < stop <= time[-1]:

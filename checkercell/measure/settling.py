@@ -9,10 +9,6 @@ UNSETTLED_NS = 1000.0       # printed when the output is still outside the band 
 STEPS = {"settle": (64, 192), "binary_settle": (63, 191)}
 
 
-def falling_edges(time: list[float], clock: list[float], high: float) -> list[float]:
-    return rising_edges(time, [high - value for value in clock], high)
-
-
 def settle_time(time: list[float], output: list[float], start: float, stop: float,
                 target: float, band: float) -> float:
     """Seconds from start to the last time the output is outside target +- band before stop, or
