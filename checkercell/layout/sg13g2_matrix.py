@@ -1,5 +1,5 @@
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -304,6 +304,38 @@ def link_tracks(links: list[dict], first_signal: int) -> int:
         link["track"] = track
         ends[track] = link["span"][1]
     return max(ends) + 1
+
+
+# SHIELD PLATES
+@dataclass
+class Plate:
+    """A Metal2 plate over the dives of an underpass, with the span it must keep over its trunks and vias."""
+    west: int
+    east: int
+    bottom: int
+    upper: int
+    need_west: int
+    need_east: int
+
+
+def spread_plates(plates: list[Plate], space: int) -> None:
+    """Part plates that share rows to `space` (the wide-line rule M2.e), taken first from the west plate's spare
+    reach and then from the east plate's; a plate that would uncover its trunks or vias raises ValueError."""
+    ordered = sorted(plates, key=lambda plate: plate.west)
+    for index, west in enumerate(ordered):
+        for east in ordered[index + 1:]:
+            if not (east.bottom < west.upper and west.bottom < east.upper):
+                continue
+            if east.west < west.east:
+                raise ValueError(f"plates at {west.west} and {east.west} overlap")
+            short = space - (east.west - west.east)
+            if short <= 0:
+                continue
+            give = max(0, min(short, west.east - west.need_east))
+            west.east -= give
+            east.west += short - give
+            if east.west > east.need_west:
+                raise ValueError(f"plates at {west.west} and {east.west} cannot stand {space} apart")
 
 
 # MATRIX
@@ -674,6 +706,7 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
     top = max(grid.top, ring_box.top) + 2 * m2_pitch
     plate_reach = _um(PLATE_REACH)
     dives = {name: [] for name in TRUNKS}
+    plates: list[Plate] = []
     order = sorted(TRUNKS, key=lambda name: trunk_x[name])
 
     def underpass(names: tuple[str, ...], lines: list[int], quiet: str) -> None:
@@ -716,7 +749,9 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         east = trunk_x[order[last]] + m2_half + m2_pitch
         if last + 1 < len(order):
             east = min(east, trunk_x[order[last + 1]] - m2_half - _rule("M2.e"))
-        drawing.draw("metal2", db.Box(west, bottom, east, upper))
+        covered = [trunk_x[name] for name in joined] + screens
+        enclosure = max(m2_half, _half("V1.a") + _rule("M2.c"))
+        plates.append(Plate(west, east, bottom, upper, min(covered) - enclosure, max(covered) + enclosure))
 
     for y in clock_rows:
         underpass(("VBP", "VBC"), [y], "VDD")
@@ -725,6 +760,11 @@ def unary_matrix(config, cell, dummy, pieces, steering) -> tuple[tuple[db.Layout
         underpass(("CLK",), ys, "VSS")
     underpass(("CLK",), [signal_y(link["track"]) for link in d_links], "VSS")
     underpass(("IOUT", "IOUTB"), [feeds["CLK"].y], "VSS")
+    # The VDD plate over VBP and VBC and the VSS plate over CLK share the output rows; reaching a pitch
+    # beyond their trunks, they would stand only the plain space M2.b apart, under the wide-line space M2.e.
+    spread_plates(plates, _rule("M2.e"))
+    for plate in plates:
+        drawing.draw("metal2", db.Box(plate.west, plate.bottom, plate.east, plate.upper))
 
     # TRUNKS
     for name, x in trunk_x.items():
