@@ -115,17 +115,19 @@ Five benches clock the extracted block at 1 MS/s. CLK is high for the first half
 
 The measurements are `checkercell/measure/power.py`, `settling.py`, `glitch.py` and `hold.py`, tested on hand-made waveforms (an RC step against ln(256) tau, a case that settles at 499 ns, a kick after the falling edge that counts and one after the next rising edge that does not, triangles of known area and height) and, for power, on a resistor bench run in ngspice against V^2/R. `settling.sp` runs at `reltol=1e-5`: at 1e-4 the error at a fixed time moved by up to 0.31 LSB on SG13G2 and 0.08 LSB on SKY130 against 1e-5 (the block of commit 909832c, `tt`).
 
-Figures of the extracted block, from `signoff run` of both configurations at commit bf4da7a (22 December 2026, 8 cores):
+Figures of the extracted block, from `signoff run` of the SKY130 configuration at commit bf4da7a (22 December 2026, 8 cores) and of the SG13G2 configuration at commit f16df0f (24 December 2026, 8 cores):
 
 | Row | SKY130 tt | SKY130 slow_hot | SKY130 fast_cold | SG13G2 tt | SG13G2 slow_hot | SG13G2 fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| power | 7.75 uW | 6.80 uW | 8.85 uW | 4.68 uW | 4.10 uW | 5.61 uW | 10 uW |
+| power | 7.75 uW | 6.80 uW | 8.85 uW | 4.70 uW | 4.10 uW | 5.61 uW | 10 uW |
 | power_fast_hot (ff, 125 C) | | | 9.50 uW | | | 6.38 uW | 10 uW |
 | settling, up / down | 371.5 / 372.9 ns | 382.4 / 376.6 ns | 361.4 / 368.5 ns | 365.9 / 349.3 ns | 362.2 / 349.5 ns | 369.6 / 349.2 ns | 500 ns |
 | settling_binary, up / down | 375.7 / 375.0 ns | 385.2 / 379.1 ns | 366.2 / 371.0 ns | 373.5 / 360.5 ns | 371.5 / 361.6 ns | 376.4 / 360.1 ns | 500 ns |
 | glitch (stretch) | 1.31 pV s | 0.45 pV s | 2.74 pV s | 4.50 pV s | 4.76 pV s | 0.05 pV s | 50 pV s |
 | iout_capacitance (stretch) | 170.0 fF | 170.7 fF | 170.0 fF | 122.6 fF | 122.6 fF | 122.8 fF | 200 fF |
-| hold_pvs (printed) | 6.7 pV s | 6.3 pV s | 7.1 pV s | 111 pV s | 99 pV s | 123 pV s | |
+| hold_pvs (printed) | 6.7 pV s | 6.3 pV s | 7.1 pV s | 111 pV s | 99 pV s | 122 pV s | |
+
+The SG13G2 layout of f16df0f differs from that of bf4da7a only in the east edge of three VDD plates in the matrix, 30 nm further west; its extraction differs in five capacitors, by 0.43 fF from VDD to VSS and by at most 7 aF for the others (IOUT and IOUTB to the supplies), and the SG13G2 figures above agree with bf4da7a's to the digits shown except power at `tt` (4.68 uW there) and `hold_pvs` at `fast_cold` (123 pV s there). Other SG13G2 figures in this note that name bf4da7a were not rerun on f16df0f.
 
 `impulse_pvs` counts only the area of IOUT beyond the two settled values. It leaves out the net area of the transient between them, including the feedthrough of the rising CLK edge, so it is not the net glitch impulse.
 
@@ -239,7 +241,7 @@ The `hold` bench measures how far the held output moves while the next code arri
 
 The hold figure was compared once with a hand calculation: the charge that the moving lines couple into IOUT, each coupling times VDD, over 0.5 pF plus the extracted wiring of IOUT (91 fF on SKY130, 75 fF on SG13G2). For 0 to 255 the binary cells are off before the change, so only the lines' direct coupling counts: 0.47 fF on SKY130 gives 1.42 mV, against 1.45 LSB (1.00 mV) at `tt`, and 0.35 fF of decoder and DIN lines on SG13G2 gives 0.73 mV, against 0.70 LSB (0.99 mV). IOUT rises in both runs, as the lines do. For 255 to 0 the lines also pull node D of the binary cells that are on, and that charge reaches IOUT more slowly, so the calculation gives a range: 1.42 to 1.75 mV on SKY130 against 1.78 LSB, and 0.73 to 2.95 mV on SG13G2 against 1.71 LSB, where the output had not yet settled from the step to 255 (-0.41 LSB at the falling edge).
 
-The bench is not listed in the configurations, because its 11 periods take about 5 minutes a run on SKY130 and 9 on SG13G2, and no row reads it. The output moves most when every line falls while the full code is held (255 to 0). What is left of that comes from the decoder lines' coupling to IREF on SG13G2 (0.53 fF, spread along the lines at about 0.005 fF a line and row) and to IOUT on SKY130 (0.47 fF). Screens of the SG13G2 lines against IREF took it only to 0.45 fF for 35 fF more on the lines, and were left out. The `glitch` bench's `hold_pvs` reads 6 to 7 pV s on SKY130 and 99 to 123 pV s on SG13G2 for the 127 to 128 change.
+The bench is not listed in the configurations, because its 11 periods take about 5 minutes a run on SKY130 and 9 on SG13G2, and no row reads it. The output moves most when every line falls while the full code is held (255 to 0). What is left of that comes from the decoder lines' coupling to IREF on SG13G2 (0.53 fF, spread along the lines at about 0.005 fF a line and row) and to IOUT on SKY130 (0.47 fF). Screens of the SG13G2 lines against IREF took it only to 0.45 fF for 35 fF more on the lines, and were left out. The `glitch` bench's `hold_pvs` reads 6 to 7 pV s on SKY130 and 99 to 122 pV s on SG13G2 for the 127 to 128 change (runs of the figures table).
 
 ## CI time
 
