@@ -53,3 +53,9 @@ def test_plates_without_room_to_part_fail():
 def test_overlapping_plates_fail():
     with pytest.raises(ValueError, match="overlap"):
         spread_plates([Plate(0, 1840, 0, 4250, 0, 1430), Plate(1800, 3890, 0, 4250, 2460, 3890)], SPACE)
+
+
+@pytest.mark.parametrize("plate", [Plate(20, 1840, 0, 4250, 10, 1430), Plate(0, 1840, 0, 4250, 0, 1850)])
+def test_a_plate_drawn_short_of_its_trunks_fails(plate):
+    with pytest.raises(ValueError, match="uncovers"):
+        spread_plates([plate], SPACE)

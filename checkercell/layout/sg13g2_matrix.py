@@ -320,7 +320,11 @@ class Plate:
 
 def spread_plates(plates: list[Plate], space: int) -> None:
     """Part plates that share rows to `space` (the wide-line rule M2.e), taken first from the west plate's spare
-    reach and then from the east plate's; a plate that would uncover its trunks or vias raises ValueError."""
+    reach and then from the east plate's; a plate that uncovers or would uncover its trunks or vias raises
+    ValueError."""
+    for plate in plates:
+        if plate.west > plate.need_west or plate.east < plate.need_east:
+            raise ValueError(f"the plate at {plate.west} to {plate.east} uncovers its trunks or vias")
     ordered = sorted(plates, key=lambda plate: plate.west)
     for index, west in enumerate(ordered):
         for east in ordered[index + 1:]:
@@ -331,7 +335,7 @@ def spread_plates(plates: list[Plate], space: int) -> None:
             short = space - (east.west - west.east)
             if short <= 0:
                 continue
-            give = max(0, min(short, west.east - west.need_east))
+            give = min(short, west.east - west.need_east)
             west.east -= give
             east.west += short - give
             if east.west > east.need_west:
